@@ -1,0 +1,49 @@
+* ============================================================================
+*  liftone.spice      top level of the 10 MHz sine-tone macro
+* ============================================================================
+
+.subckt liftone vdd vss sq_in ibias en outp outn tone_valid
+
+* ----------------------------------------------------------------------------
+*  Input, bias and sequencer
+* ----------------------------------------------------------------------------
+xbuf    vdd vss sq_in en sqp sqn clk                                     sq_buf
+xbias   vdd vss ibias en enb ictl vcm it1 it2 it3 it4 it5 it6 it7
++       ibdet ibloop                                                     bias_gen
+xseq    vdd vss clk en pre_d hold_d valid_d                              liftone_seq
+
+* Kit inverters buffer the sequencer outputs onto the switch gates.
+xipre1  pre_d   vss vss vdd vdd preb       sky130_fd_sc_hd__inv_2
+xipre2  preb    vss vss vdd vdd pre        sky130_fd_sc_hd__inv_4
+xihold1 hold_d  vss vss vdd vdd holdb      sky130_fd_sc_hd__inv_1
+xihold2 holdb   vss vss vdd vdd hold       sky130_fd_sc_hd__inv_1
+xival1  valid_d vss vss vdd vdd validb     sky130_fd_sc_hd__inv_1
+xival2  validb  vss vss vdd vdd tone_valid sky130_fd_sc_hd__inv_2
+
+* ----------------------------------------------------------------------------
+*  Integrator chain
+* ----------------------------------------------------------------------------
+x1      vdd vss sqp sqn         o1p o1n cm1 it1 vcm                      integ_slew
+x2      vdd vss o1p o1n cm1     o2p o2n cm2 it2 vcm pre preb             integ
+x3      vdd vss o2p o2n cm2     o3p o3n cm3 it3 vcm pre preb             integ
+x4      vdd vss o3p o3n cm3     o4p o4n cm4 it4 vcm pre preb             integ
+x5      vdd vss o4p o4n cm4     o5p o5n cm5 it5 vcm pre preb             integ
+x6      vdd vss o5p o5n cm5     o6p o6n cm6 it6 vcm pre preb             integ
+x7      vdd vss o6p o6n cm6     outp outn   it7 vcm pre preb enb         integ_out
+
+* ----------------------------------------------------------------------------
+*  Amplitude loop
+* ----------------------------------------------------------------------------
+xladder vdd vss en refp refn refcm                                       ref_ladder
+xdet    vdd vss outp outn refp refn refcm ibdet vsig vref pre preb       rms_det
+xloop   vdd vss vsig vref ictl ibloop pre preb hold holdb enb            loop_amp
+
+* ----------------------------------------------------------------------------
+*  Wire loads
+* ----------------------------------------------------------------------------
+Cw_pre   pre   vss 30f
+Cw_preb  preb  vss 30f
+Cw_hold  hold  vss 10f
+Cw_holdb holdb vss 10f
+
+.ends liftone

@@ -1,0 +1,167 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+#  run.tcl      project tests: measurement include and sequencer RTL
+# ============================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $root build tests]
+file mkdir $work
+
+# ----------------------------------------------------------------------------
+#  Known misses
+# ----------------------------------------------------------------------------
+# tests/misses.txt lists cases that fail today, one name and reason a line.
+# They are run and reported, and do not fail the suite.
+set misses {}
+set missfile [file join $root tests misses.txt]
+if {[file exists $missfile]} {
+    set handle [open $missfile]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^\s*([A-Za-z0-9_.]+)\s} "$line " -> name]} { lappend misses $name }
+    }
+    close $handle
+}
+
+set passed 0
+set failed 0
+set missed 0
+
+proc report {name ok detail} {
+    global passed failed missed misses
+    if {$ok} {
+        incr passed
+        puts "PASS $name"
+    } elseif {$name in $misses} {
+        incr missed
+        puts "MISS $name (listed): $detail"
+    } else {
+        incr failed
+        puts "FAIL $name: $detail"
+    }
+}
+
+# ----------------------------------------------------------------------------
+#  Measurement include on synthetic tones
+# ----------------------------------------------------------------------------
+proc run_tone {case params stop} {
+    global root work
+    set dir [file join $work $case]
+    file delete -force $dir
+    file mkdir $dir
+    set handle [open [file join $root tests cases tone_synthetic.spice]]
+    set deck [read $handle]
+    close $handle
+    foreach {key value} $params {
+        if {![regsub "(\\.param \[^\\n\]*\\m$key=)\\S+" $deck "\\1$value" deck]} {
+            error "$case: no parameter $key in the synthetic deck"
+        }
+    }
+    regsub {set record_stop = \S+} $deck "set record_stop = $stop" deck
+    set handle [open [file join $dir case.spice] w]
+    puts $handle $deck
+    close $handle
+    set handle [open [file join $dir .spiceinit] w]
+    puts $handle "set num_threads=1\nset ngbehavior=hsa\nsetcs sourcepath = ( \$sourcepath $root )"
+    close $handle
+    set status [catch {exec sh -c "cd '$dir' && ngspice -b case.spice > run.log 2>&1"} message]
+    set handle [open [file join $dir run.log]]
+    set log [read $handle]
+    close $handle
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]} {
+            dict lappend figures $name $value
+        }
+    }
+    return [list $status $figures $log]
+}
+
+proc expect_tone {case params stop expected absent says} {
+    lassign [run_tone $case $params $stop] status figures log
+    set problems {}
+    if {$status != 0} { lappend problems "ngspice failed" }
+    foreach {name value tolerance} $expected {
+        if {![dict exists $figures $name]} {
+            lappend problems "$name missing"
+        } else {
+            set got [dict get $figures $name]
+            if {[llength $got] != 1 || ![string is double -strict $got]} {
+                lappend problems "$name printed as '$got'"
+            } elseif {abs($got - $value) > $tolerance} {
+                lappend problems "$name = $got, expected $value +- $tolerance"
+            }
+        }
+    }
+    foreach name $absent {
+        if {[dict exists $figures $name]} { lappend problems "$name printed, expected none" }
+    }
+    foreach text $says {
+        if {[string first $text $log] < 0} { lappend problems "no line '$text'" }
+    }
+    report measure.$case [expr {[llength $problems] == 0}] [join $problems "; "]
+}
+
+# A 9 % deficit at the flag reads 8.74 % over the cycle that holds the flag,
+# since the cycle averages the exponential (0.45*(e^0.06 - e^-0.14) = 8.66 %)
+# and the changing envelope adds a little.
+expect_tone settling_deficit {} 9e-6 {
+    amplitude_mvpp  200.0   0.5
+    hd2_dbc         -50.0   0.1
+    hd3_dbc         -45.0   0.1
+    power_mw        1.000   0.003
+    valid_us        4.425   0.005
+    valid_error_pct 8.74    0.15
+    settle_us       4.695   0.01
+} {} {}
+
+expect_tone overshoot_swapped_harmonics {deficit -0.09 h2 5.62341325e-3 h3 3.16227766e-3} 9e-6 {
+    amplitude_mvpp  200.0   0.5
+    hd2_dbc         -45.0   0.1
+    hd3_dbc         -50.0   0.1
+    valid_error_pct 8.74    0.15
+    settle_us       4.695   0.01
+} {} {}
+
+expect_tone late_enable_low_supply {t_on 1.0u vsup 1.71 a_final 0.0925} 9e-6 {
+    amplitude_mvpp  185.0   0.5
+    power_mw        0.9025  0.003
+    valid_us        3.625   0.005
+    settle_us       3.895   0.01
+} {} {}
+
+expect_tone flag_never_rises {t_rise 20u} 9e-6 {
+    amplitude_mvpp  200.0   0.5
+} {valid_us valid_error_pct} {{measure: tone_valid never rises}}
+
+expect_tone truncated_record {} 3e-6 {} {
+    amplitude_mvpp hd2_dbc hd3_dbc power_mw valid_us valid_error_pct settle_us
+} {{measure: record ends}}
+
+# ----------------------------------------------------------------------------
+#  Sequencer RTL in Icarus
+# ----------------------------------------------------------------------------
+set bench [file join $root tests seq liftone_seq_tb.sv]
+if {![file exists $bench]} {
+    report seq.testbench 0 "tests/seq/liftone_seq_tb.sv missing"
+} else {
+    set dir [file join $work seq]
+    file mkdir $dir
+    if {[catch {exec iverilog -g2012 -o [file join $dir tb.vvp] $bench [file join $root rtl liftone_seq.sv] 2>@1} message]} {
+        report seq.compile 0 $message
+    } else {
+        catch {exec vvp -n [file join $dir tb.vvp] 2>@1} log
+        puts $log
+        if {[regexp -line {^seq: (\d+) passed, (\d+) failed$} $log -> good bad]} {
+            report seq.testbench [expr {$bad == 0 && $good > 0}] "$good passed, $bad failed"
+        } else {
+            report seq.testbench 0 "no closing line from the testbench"
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+#  Summary
+# ----------------------------------------------------------------------------
+if {$missed > 0} { puts "listed misses: $missed" }
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
