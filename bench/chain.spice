@@ -4,32 +4,13 @@ liftone chain bench
 * ============================================================================
 
 .include ip/liftone.spice
-.include ip/sq_buf.spice
-.include ip/bias_gen.spice
-.include ip/bootsw.spice
-.include ip/integ_slew.spice
-.include ip/integ.spice
-.include ip/integ_out.spice
-.include ip/ref_ladder.spice
-.include ip/rms_det.spice
-.include ip/loop_amp.spice
 .include rtl/liftone_seq_cosim.spice
 
 * ----------------------------------------------------------------------------
-*  Supply, inputs and receiver load
+*  Macro from power-down, enabled at 0.2 us
 * ----------------------------------------------------------------------------
-vdd    vdd    0 {vdd}
-vsq    sq_src 0 pulse(0 {vdd} 0 10n 10n 40n 100n)
-rsq    sq_src sq_in 1k
-ibias  0      ibias 10u
-ribias ibias  0 10meg
+.include bench/harness.spice
 ven    en     0 pwl(0 0 0.2u 0 0.21u {vdd})
-
-xdut   vdd 0 sq_in ibias en outp outn tone_valid liftone
-
-rload  outp outn 10k
-cloadp outp 0 1p
-cloadn outn 0 1p
 
 * ----------------------------------------------------------------------------
 *  Run

@@ -2,6 +2,16 @@
 *  liftone.spice      top level of the 10 MHz sine-tone macro
 * ============================================================================
 
+.include ip/sq_buf.spice
+.include ip/bias_gen.spice
+.include ip/bootsw.spice
+.include ip/integ_slew.spice
+.include ip/integ.spice
+.include ip/integ_out.spice
+.include ip/ref_ladder.spice
+.include ip/rms_det.spice
+.include ip/loop_amp.spice
+
 .subckt liftone vdd vss sq_in ibias en outp outn tone_valid
 
 * ----------------------------------------------------------------------------

@@ -41,19 +41,20 @@ proc report {name ok detail} {
 }
 
 # ----------------------------------------------------------------------------
-#  Measurement include on synthetic tones
+#  Measurement includes on synthetic records
 # ----------------------------------------------------------------------------
-proc run_tone {case params stop} {
+proc run_case {source case params stop} {
     global root work
     set dir [file join $work $case]
     file delete -force $dir
     file mkdir $dir
-    set handle [open [file join $root tests cases tone_synthetic.spice]]
+    set handle [open [file join $root tests cases $source]]
     set deck [read $handle]
     close $handle
     foreach {key value} $params {
+        if {[regsub "(\\nset $key = )\\S+" $deck "\\1$value" deck]} { continue }
         if {![regsub "(\\.param \[^\\n\]*\\m$key=)\\S+" $deck "\\1$value" deck]} {
-            error "$case: no parameter $key in the synthetic deck"
+            error "$case: no parameter or variable $key in $source"
         }
     }
     regsub {set record_stop = \S+} $deck "set record_stop = $stop" deck
@@ -76,8 +77,8 @@ proc run_tone {case params stop} {
     return [list $status $figures $log]
 }
 
-proc expect_tone {case params stop expected absent says} {
-    lassign [run_tone $case $params $stop] status figures log
+proc expect_figures {source case params stop expected absent says} {
+    lassign [run_case $source $case $params $stop] status figures log
     set problems {}
     if {$status != 0} { lappend problems "ngspice failed" }
     foreach {name value tolerance} $expected {
@@ -85,10 +86,16 @@ proc expect_tone {case params stop expected absent says} {
             lappend problems "$name missing"
         } else {
             set got [dict get $figures $name]
-            if {[llength $got] != 1 || ![string is double -strict $got]} {
-                lappend problems "$name printed as '$got'"
-            } elseif {abs($got - $value) > $tolerance} {
-                lappend problems "$name = $got, expected $value +- $tolerance"
+            if {[llength $got] != [llength $value]} {
+                lappend problems "$name printed as '$got', expected [llength $value] values"
+                continue
+            }
+            foreach one $got want $value {
+                if {![string is double -strict $one]} {
+                    lappend problems "$name printed as '$one'"
+                } elseif {abs($one - $want) > $tolerance} {
+                    lappend problems "$name = $one, expected $want +- $tolerance"
+                }
             }
         }
     }
@@ -98,44 +105,75 @@ proc expect_tone {case params stop expected absent says} {
     foreach text $says {
         if {[string first $text $log] < 0} { lappend problems "no line '$text'" }
     }
-    report measure.$case [expr {[llength $problems] == 0}] [join $problems "; "]
+    report $case [expr {[llength $problems] == 0}] [join $problems "; "]
 }
 
+# The deck settles twice, once from enable (measure) and once from the
+# release (release), so settle_us comes twice where both apply.
+#
 # A 9 % deficit at the flag reads 8.74 % over the cycle that holds the flag,
 # since the cycle averages the exponential (0.45*(e^0.06 - e^-0.14) = 8.66 %)
 # and the changing envelope adds a little.
-expect_tone settling_deficit {} 9e-6 {
+proc expect_tone {args} { expect_figures tone_synthetic.spice {*}$args }
+proc expect_step {args} { expect_figures step_synthetic.spice {*}$args }
+
+expect_tone measure.settling_deficit {} 9e-6 {
     amplitude_mvpp  200.0   0.5
     hd2_dbc         -50.0   0.1
     hd3_dbc         -45.0   0.1
     power_mw        1.000   0.003
     valid_us        4.425   0.005
     valid_error_pct 8.74    0.15
-    settle_us       4.695   0.01
+    settle_us       {4.695 4.695} 0.01
 } {} {}
 
-expect_tone overshoot_swapped_harmonics {deficit -0.09 h2 5.62341325e-3 h3 3.16227766e-3} 9e-6 {
+expect_tone measure.overshoot_swapped_harmonics {deficit -0.09 h2 5.62341325e-3 h3 3.16227766e-3} 9e-6 {
     amplitude_mvpp  200.0   0.5
     hd2_dbc         -45.0   0.1
     hd3_dbc         -50.0   0.1
     valid_error_pct 8.74    0.15
-    settle_us       4.695   0.01
+    settle_us       {4.695 4.695} 0.01
 } {} {}
 
-expect_tone late_enable_low_supply {t_on 1.0u vsup 1.71 a_final 0.0925} 9e-6 {
+expect_tone measure.late_enable_low_supply {t_on 1.0u vsup 1.71 a_final 0.0925 release_time 1.5e-6} 9e-6 {
     amplitude_mvpp  185.0   0.5
     power_mw        0.9025  0.003
     valid_us        3.625   0.005
-    settle_us       3.895   0.01
+    settle_us       {3.895 3.4} 0.01
 } {} {}
 
-expect_tone flag_never_rises {t_rise 20u} 9e-6 {
+expect_tone release.never_released {release_time -1} 9e-6 {
+    settle_us       4.695   0.01
+} {} {{release: the loop is never released}}
+
+expect_tone measure.flag_never_rises {t_rise 20u} 9e-6 {
     amplitude_mvpp  200.0   0.5
 } {valid_us valid_error_pct} {{measure: tone_valid never rises}}
 
-expect_tone truncated_record {} 3e-6 {} {
+expect_tone measure.truncated_record {} 3e-6 {} {
     amplitude_mvpp hd2_dbc hd3_dbc power_mw valid_us valid_error_pct settle_us
-} {{measure: record ends}}
+} {{measure: record ends} {release: record ends}}
+
+# A 20 % second-order overshoot reads 19.7 % after the one-period average.
+expect_step overshoot.rising {} 9e-6 {
+    overshoot_pct   19.7    0.5
+} {} {}
+
+expect_step overshoot.falling {step -10m} 9e-6 {
+    overshoot_pct   19.7    0.5
+} {} {}
+
+expect_step overshoot.damped {zeta 0.9} 9e-6 {
+    overshoot_pct   0.15    0.3
+} {} {}
+
+expect_step overshoot.no_step {step 0} 9e-6 {} {
+    overshoot_pct
+} {{overshoot: step of}}
+
+expect_step overshoot.truncated_record {} 7e-6 {} {
+    overshoot_pct
+} {{overshoot: record ends}}
 
 # ----------------------------------------------------------------------------
 #  Sequencer RTL in Icarus

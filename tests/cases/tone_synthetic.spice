@@ -20,8 +20,10 @@ set num_threads=1
 set record_end = 9e-6
 set grid_step = 0.2e-9
 set record_stop = 9e-6
+set release_time = 2.05e-7
 tran 0.2n $record_stop 0 0.2n
 .endc
 .include bench/envelope.spice
 .include bench/measure.spice
+.include bench/release.spice
 .end
