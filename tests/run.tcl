@@ -175,6 +175,26 @@ expect_step overshoot.truncated_record {} 7e-6 {} {
     overshoot_pct
 } {{overshoot: record ends}}
 
+# An integrator at 1 MHz with a second pole p2: 65.5 degrees at p2 = 2 MHz,
+# 38.7 degrees at p2 = 0.5 MHz.
+proc expect_loop {args} { expect_figures loop_synthetic.spice {*}$args }
+
+expect_loop phase_margin.second_pole_high {} 0 {
+    phase_margin_deg 65.53  0.3
+} {} {}
+
+expect_loop phase_margin.second_pole_low {p2 0.5meg} 0 {
+    phase_margin_deg 38.67  0.3
+} {} {}
+
+expect_loop phase_margin.sweep_ends_early {f_stop 500e3} 0 {} {
+    phase_margin_deg
+} {{phase_margin: loop gain above 1 at the last frequency}}
+
+expect_loop phase_margin.sweep_starts_late {f_start 2e6} 0 {} {
+    phase_margin_deg
+} {{phase_margin: loop gain below 1 at the first frequency}}
+
 # ----------------------------------------------------------------------------
 #  Sequencer RTL in Icarus
 # ----------------------------------------------------------------------------

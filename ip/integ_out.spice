@@ -1,0 +1,72 @@
+* ============================================================================
+*  integ_out.spice      output integrator, stage 7
+* ============================================================================
+
+.subckt integ_out vdd vss inp inn cmin outp outn itail vcm pre preb enb
+
+* ----------------------------------------------------------------------------
+*  Input coupling and precharge
+* ----------------------------------------------------------------------------
+XCcp        inp     gatep   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                            $ 1 pF, corner 3.2 MHz with R_C
+XCcn        inn     gaten   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XRcp        gatep   cmin    vss     sky130_fd_pr__res_high_po w=0.35 l=49.2                                     $ 50 kOhm
+XRcn        gaten   cmin    vss     sky130_fd_pr__res_high_po w=0.35 l=49.2
+Xprep       gatep   cmin    pre     preb    vdd     vss     bootsw                                              $ shorts R_C while pre is high
+Xpren       gaten   cmin    pre     preb    vdd     vss     bootsw
+
+* ----------------------------------------------------------------------------
+*  Bias mirror
+* ----------------------------------------------------------------------------
+XMdiode     itail   itail   vss     vss     sky130_fd_pr__nfet_01v8 w=8   l=1    nf=4   ad=1.16  as=1.74  pd=9.16   ps=13.74    $ 10 uA reference
+XMtail      tail    itail   vss     vss     sky130_fd_pr__nfet_01v8 w=224 l=1    nf=112 ad=32.48 as=33.06 pd=256.48 ps=261.06   $ x26 in effect, 260 uA
+XMcmtail    cmtail  itail   vss     vss     sky130_fd_pr__nfet_01v8 w=8   l=1    nf=4   ad=1.16  as=1.74  pd=9.16   ps=13.74    $ 10 uA
+XMbleed     cmgate  itail   vss     vss     sky130_fd_pr__nfet_01v8 w=8   l=1    nf=4   ad=1.16  as=1.74  pd=9.16   ps=13.74    $ lowers the CMFB loop gain
+
+* ----------------------------------------------------------------------------
+*  Input pair and loads
+* ----------------------------------------------------------------------------
+XMinp       outn    gatep   tail    vss     sky130_fd_pr__nfet_01v8 w=20  l=0.5  nf=10  ad=2.90  as=3.48  pd=22.90  ps=27.48    $ gm 1.45 mA/V at 130 uA, short for little Cgs
+XMinn       outp    gaten   tail    vss     sky130_fd_pr__nfet_01v8 w=20  l=0.5  nf=10  ad=2.90  as=3.48  pd=22.90  ps=27.48
+XMloadp     outp    cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=68  l=0.5  nf=17  ad=10.44 as=10.44 pd=77.22  ps=77.22    $ x8.5 of the CMFB diode
+XMloadn     outn    cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=68  l=0.5  nf=17  ad=10.44 as=10.44 pd=77.22  ps=77.22
+
+* ----------------------------------------------------------------------------
+*  Output network
+* ----------------------------------------------------------------------------
+XRsp        outp    cmout   vss     sky130_fd_pr__res_high_po w=0.35 l=49.2                                     $ 50 kOhm, light against the 5 kOhm load
+XRsn        outn    cmout   vss     sky130_fd_pr__res_high_po w=0.35 l=49.2
+XC3p1       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4                                            $ C3 3.6 pF in three parts, gain 3.3
+XC3p2       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
+XC3p3       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
+XC3n1       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
+XC3n2       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
+XC3n3       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
+
+* ----------------------------------------------------------------------------
+*  Common-mode feedback
+* ----------------------------------------------------------------------------
+XMcmsense   cmdummy cmout   cmtail  vss     sky130_fd_pr__nfet_01v8 w=2   l=0.25        ad=0.58  as=0.58  pd=4.58   ps=4.58     $ short channel for a high Vgs
+XMcmref     cmgate  vcm     cmtail  vss     sky130_fd_pr__nfet_01v8 w=2   l=0.25        ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMcmdummy   cmdummy cmdummy vdd     vdd     sky130_fd_pr__pfet_01v8 w=4   l=0.5         ad=1.16  as=1.16  pd=8.58   ps=8.58     $ matches the pair's drain voltages
+XMcmdiode   cmgate  cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=8   l=0.5  nf=2   ad=1.16  as=2.32  pd=8.58   ps=17.16    $ 15 uA at balance
+
+* ----------------------------------------------------------------------------
+*  Output clamps
+* ----------------------------------------------------------------------------
+XMoffp      outp    enb     vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15        ad=0.29  as=0.29  pd=2.58   ps=2.58     $ outputs at vss while disabled
+XMoffn      outn    enb     vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15        ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* ----------------------------------------------------------------------------
+*  Wire loads
+* ----------------------------------------------------------------------------
+Cw_gatep    gatep   vss     2f
+Cw_gaten    gaten   vss     2f
+Cw_tail     tail    vss     4f
+Cw_outp     outp    vss     5f
+Cw_outn     outn    vss     5f
+Cw_cmout    cmout   vss     2f
+Cw_cmgate   cmgate  vss     4f
+Cw_cmtail   cmtail  vss     1f
+Cw_cmdummy  cmdummy vss     1f
+
+.ends integ_out
