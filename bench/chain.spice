@@ -17,6 +17,8 @@ ven    en     0 pwl(0 0 0.2u 0 0.21u {vdd})
 * ----------------------------------------------------------------------------
 .save v(outp) v(outn) v(en) v(tone_valid) v(vdd) i(vdd)
 .save v(xdut.o6p) v(xdut.o6n) v(xdut.pre) v(xdut.hold)
+.save v(xdut.x1.tail) v(xdut.x2.tail) v(xdut.x3.tail) v(xdut.x4.tail)
+.save v(xdut.x5.tail) v(xdut.x6.tail) v(xdut.x7.tail)
 .tran 0.2n 9u 0 0.2n
 
 .control
@@ -29,13 +31,25 @@ run
 let release_peak_mv = -1
 let t_pre_fall  = -1
 let t_hold_fall = -1
-meas tran t_pre_fall  when v(xdut.pre)=0.9 fall=1
-meas tran t_hold_fall when v(xdut.hold)=0.9 fall=1
+let v_half = mean(v(vdd))/2
+meas tran t_pre_fall  when v(xdut.pre)=$&v_half fall=1
+meas tran t_hold_fall when v(xdut.hold)=$&v_half fall=1
 if t_pre_fall > 0 & t_hold_fall > t_pre_fall
   let stage7_input = abs(v(xdut.o6p) - v(xdut.o6n))
   meas tran release_peak max stage7_input from=$&t_pre_fall to=$&t_hold_fall
   let release_peak_mv = 1000*release_peak
   echo "release_peak_mv = $&release_peak_mv"
+end
+
+* Tail headroom of every stage, one line each, over the last microsecond
+foreach tail xdut.x1.tail xdut.x2.tail xdut.x3.tail xdut.x4.tail xdut.x5.tail xdut.x6.tail xdut.x7.tail
+  let tail_vds = -1
+  meas tran tail_vds avg v($tail) from=8u to=9u
+  if tail_vds < 0
+    echo "chain: no voltage at $tail"
+  else
+    echo "tail_vds_v = $&tail_vds"
+  end
 end
 .endc
 

@@ -67,6 +67,10 @@ module liftone_seq_tb;
     endtask
 
     initial begin
+        // Power-on state before the first clock edge
+        #20;
+        check(is_reset_state(), "power-on state before any clock edge");
+
         // Reset with the clock running
         #1000;
         check(is_reset_state(), "reset state with en low");

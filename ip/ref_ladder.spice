@@ -1,0 +1,36 @@
+* ============================================================================
+*  ref_ladder.spice      resistor ladder for the amplitude reference
+* ============================================================================
+
+.subckt ref_ladder vdd vss en refp refn refcm
+
+* ----------------------------------------------------------------------------
+*  String, 180 kOhm from vdd, 10 uA
+* ----------------------------------------------------------------------------
+* refcm sits at 0.61 vdd. refp - refn is 0.0371 vdd (66.7 mV at 1.8 V) rather
+* than the 70.7 mV RMS of a 100 mV peak tone, because the detector's coupling
+* caps pass 0.93 of the tone and its pairs run near threshold. The tap was set
+* from the detector run at tt for a 200 mVpp lock.
+XRtop1   vdd    top    vss sky130_fd_pr__res_high_po w=0.35 l=32.63   $ 33.4 kOhm
+XRtop2   top    refp   vss sky130_fd_pr__res_high_po w=0.35 l=32.63   $ 33.4 kOhm
+XRp      refp   refcm  vss sky130_fd_pr__res_high_po w=0.35 l=2.382   $ 3.33 kOhm, heads included
+XRn      refcm  refn   vss sky130_fd_pr__res_high_po w=0.35 l=2.382   $ 3.33 kOhm
+XRbot1   refn   bottom vss sky130_fd_pr__res_high_po w=0.35 l=52.46   $ 53.2 kOhm
+XRbot2   bottom foot   vss sky130_fd_pr__res_high_po w=0.35 l=52.46   $ 53.2 kOhm
+
+* ----------------------------------------------------------------------------
+*  Enable switch
+* ----------------------------------------------------------------------------
+XMen     foot   en     vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 150 Ohm on, 0.1 % of the string
+
+* ----------------------------------------------------------------------------
+*  Wire loads
+* ----------------------------------------------------------------------------
+Cw_refp   refp   vss 3f
+Cw_refn   refn   vss 3f
+Cw_refcm  refcm  vss 3f
+Cw_top    top    vss 1f
+Cw_bottom bottom vss 1f
+Cw_foot   foot   vss 1f
+
+.ends ref_ladder

@@ -1,0 +1,69 @@
+// ============================================================================
+//  liftone_seq.sv      wake-up sequencer, precharge, hold and tone_valid
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module liftone_seq (
+    input  logic clk,
+    input  logic en,
+    output logic pre,
+    output logic hold,
+    output logic valid
+);
+
+    // Cycle counts, from the chain run
+    localparam int PRE_CYCLES   = 8;
+    localparam int HOLD_CYCLES  = 8;
+    localparam int VALID_CYCLES = 42;
+
+    localparam int HOLD_END   = PRE_CYCLES + HOLD_CYCLES;
+    localparam int COUNT_LAST = VALID_CYCLES - 1;
+    localparam int WIDTH      = $clog2(VALID_CYCLES);
+
+    logic             clear_n;
+    logic [1:0]       sync;
+    logic             run;
+    logic [WIDTH-1:0] count;
+    logic             hold_n;
+
+    // Power-on clear under d_cosim
+    // d_cosim sets en before time zero, so Icarus sees no falling edge and
+    // misses the level-sensitive clear of the cells. A 1 ps copy gives one.
+`ifdef LIFTONE_COSIM
+    assign #0.001 clear_n = en;
+`else
+    assign clear_n = en;
+`endif
+
+    // Reset synchroniser
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) sync <= 2'b00;
+        else     sync <= {sync[0], 1'b1};
+    end
+
+    assign run = sync[1];
+
+    // Cycle counter, saturating
+    always_ff @(posedge clk or negedge run) begin
+        if (!run)                     count <= '0;
+        else if (count != COUNT_LAST) count <= count + 1'b1;
+    end
+
+    // Registered controls
+    // hold is kept inverted so that every flip-flop clears to zero in reset.
+    always_ff @(posedge clk or negedge run) begin
+        if (!run) begin
+            pre    <= 1'b0;
+            hold_n <= 1'b0;
+            valid  <= 1'b0;
+        end else begin
+            pre    <= count < PRE_CYCLES;
+            hold_n <= count >= HOLD_END;
+            valid  <= count == COUNT_LAST;
+        end
+    end
+
+    assign hold = ~hold_n;
+
+endmodule

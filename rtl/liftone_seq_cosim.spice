@@ -1,0 +1,30 @@
+* ============================================================================
+*  liftone_seq_cosim.spice      wake-up sequencer in Icarus through d_cosim
+* ============================================================================
+
+.subckt liftone_seq vdd vss clk en pre hold valid
+
+* ----------------------------------------------------------------------------
+*  Input bridges
+* ----------------------------------------------------------------------------
+* One threshold at mid-supply. adc_bridge has no hysteresis, and any gap
+* between in_low and in_high passes X to Icarus, which counts it as an edge.
+Aclk     [clk en]      [clk_d en_d]     seq_in
+.model seq_in  adc_bridge (in_low={vdd/2} in_high={vdd/2})
+
+* ----------------------------------------------------------------------------
+*  Sequencer
+* ----------------------------------------------------------------------------
+Aseq     [clk_d en_d]  [pre_d hold_d valid_d]  seq_logic
+.model seq_logic d_cosim (simulation="ivlng" sim_args=["$ROOT/build/liftone_seq.vvp"])
+
+* ----------------------------------------------------------------------------
+*  Output bridges
+* ----------------------------------------------------------------------------
+* dac_bridge levels are fixed numbers, so the high level is the supply
+* parameter vdd that every bench feeds its supply from. The outputs drive
+* kit inverter inputs only.
+Aout     [pre_d hold_d valid_d]  [pre hold valid]  seq_out
+.model seq_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2})
+
+.ends liftone_seq
