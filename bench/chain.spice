@@ -25,6 +25,8 @@ ven    en     0 pwl(0 0 0.2u 0 0.21u {vdd})
 set num_threads=1
 set record_end = 9e-6
 set grid_step = 0.2e-9
+set window_start = 0
+set window_end = 9e-6
 run
 
 * Stage-7 input swing while the loop is held, after the precharge ends
@@ -54,5 +56,6 @@ end
 .endc
 
 .include bench/envelope.spice
+.include bench/settle.spice
 .include bench/measure.spice
 .end

@@ -6,7 +6,8 @@
 * cycle at t = 0 and a maximum step of 0.2 ns or 1 ns. The bench sets the
 * variables record_end and grid_step first. A record that stops short of
 * record_end sets record_ok to 0, because a failed transient still hands its
-* partial record to the scripts that follow.
+* partial record to the scripts that follow. settle.spice then judges one
+* window of the record.
 
 .control
 
@@ -38,23 +39,6 @@ while k < cycles
   let last  = first + per_cycle - 1
   let cycle_mvpp[k] = 4000*sqrt(mean(in_phase[first,last])^2 + mean(quadrature[first,last])^2)
   let k = k + 1
-end
-
-* ----------------------------------------------------------------------------
-*  Final amplitude and the last cycle outside 5 % of it
-* ----------------------------------------------------------------------------
-let final_mvpp   = (cycle_mvpp[cycles-1] + cycle_mvpp[cycles-2])/2
-let settle_cycle = -1
-let k = 0
-while k < cycles
-  if abs(cycle_mvpp[k]/final_mvpp - 1) > 0.05
-    let settle_cycle = k
-  end
-  let k = k + 1
-end
-let settled = 0
-if settle_cycle < cycles - 2
-  let settled = 1
 end
 
 .endc

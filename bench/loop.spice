@@ -9,11 +9,13 @@ liftone loop bench
 * ----------------------------------------------------------------------------
 *  Settled macro, reference raised at 6 us
 * ----------------------------------------------------------------------------
-* 0.15 uA into the upper tap lifts the reference by about 6 %, small against
-* the detector's full scale.
+* 0.5 uA into the upper tap and out of the lower one widens the reference a
+* little. A current into one tap alone mostly moves the ladder's common mode,
+* which the detector rejects.
 .include bench/harness.spice
 ven    en    0 pwl(0 0 0.2u 0 0.21u {vdd})
-istep  0     xdut.refp pwl(0 0 6u 0 6.01u 0.15u)
+istepp 0         xdut.refp pwl(0 0 6u 0 6.01u 0.5u)
+istepn xdut.refn 0         pwl(0 0 6u 0 6.01u 0.5u)
 
 * ----------------------------------------------------------------------------
 *  Run

@@ -33,7 +33,11 @@ let gate         = time ge window_start
 let charge       = integ(supply*gate)
 let last         = length(time) - 1
 let idd_ua       = 1e6*charge[last]/(time[last] - window_start)
-echo "idd_ua = $&idd_ua"
+if time[last] < 3u - 0.5n
+  echo "powerdown: record ends at $&time[last] s, short of 3 us"
+else
+  echo "idd_ua = $&idd_ua"
+end
 .endc
 
 .end

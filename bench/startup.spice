@@ -7,47 +7,58 @@ liftone startup bench
 .include rtl/liftone_seq_cosim.spice
 
 * ----------------------------------------------------------------------------
-*  Macro from power-down, control node clamped until hold falls
+*  Two enables, control node clamped until hold falls
 * ----------------------------------------------------------------------------
 * The clamp overrides the replica preset, which ends with pre before hold
-* falls, so the loop starts from the rail itself.
+* falls, so the loop starts from the rail itself. The first enable starts
+* from vss, the second from vdd. The Icarus image cannot be restarted, so
+* both run in one transient, with en low between them to reset the logic.
 .include bench/harness.spice
-ven    en    0 pwl(0 0 0.2u 0 0.21u {vdd})
-vrail  rail  0 0
+ven    en    0 pwl(0 0 0.2u 0 0.21u {vdd} 9u {vdd} 9.01u 0 9.5u 0 9.51u {vdd})
+vrail  rail  0 pwl(0 0 9.2u 0 9.21u {vdd})
 srail  xdut.xloop.vctl rail xdut.hold 0 railclamp
 .model railclamp sw(vt={vdd/2} vh=0.05 ron=10 roff=1e12)
 
 * ----------------------------------------------------------------------------
-*  From vss
+*  Run
 * ----------------------------------------------------------------------------
 .save v(outp) v(outn) v(en) v(tone_valid) v(vdd) i(vdd) v(xdut.hold)
-.tran 1n 9u 0 1n
+.tran 1n 18.5u 0 1n
 
 .control
 set num_threads=1
-set record_end = 9e-6
+set record_end = 18.5e-6
 set grid_step = 1e-9
 run
-let t_release = -1
 let v_half = mean(v(vdd))/2
-meas tran t_release when v(xdut.hold)=$&v_half fall=1
-set release_time = "$&t_release"
+let t_release_low  = -1
+let t_release_high = -1
+meas tran t_release_low  when v(xdut.hold)=$&v_half fall=1
+meas tran t_release_high when v(xdut.hold)=$&v_half fall=2
+set release_low  = "$&t_release_low"
+set release_high = "$&t_release_high"
 .endc
 .include bench/envelope.spice
+
+* ----------------------------------------------------------------------------
+*  From vss, first enable
+* ----------------------------------------------------------------------------
+.control
+set window_start = 0
+set window_end = 9e-6
+set release_time = $release_low
+.endc
+.include bench/settle.spice
 .include bench/release.spice
 
 * ----------------------------------------------------------------------------
-*  From vdd
+*  From vdd, second enable
 * ----------------------------------------------------------------------------
 .control
-let rail_high = mean(v(vdd))
-alter vrail dc = $&rail_high
-run
-let t_release = -1
-let v_half = mean(v(vdd))/2
-meas tran t_release when v(xdut.hold)=$&v_half fall=1
-set release_time = "$&t_release"
+set window_start = 9e-6
+set window_end = 18.5e-6
+set release_time = $release_high
 .endc
-.include bench/envelope.spice
+.include bench/settle.spice
 .include bench/release.spice
 .end

@@ -32,10 +32,11 @@ XMPRZ pref  en    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 
 * ----------------------------------------------------------------------------
 *  vcm replica
 * ----------------------------------------------------------------------------
-* Same current density as a 4/0.5 device at 13.5 uA, so vcm sits 0.35 V above
-* a pair Vgs at every corner and the NMOS tails keep their headroom.
+* Same current density as the linear stages' input pairs (2/1 at 17.5 uA), so
+* vcm sits 0.35 V above a pair's Vgs at every corner and the NMOS tails keep
+* their headroom.
 XRV   vcm   vrep  vss sky130_fd_pr__res_high_po w=0.35 l=75                                         $ 70 kOhm, 0.35 V at 5 uA
-XMV   vrep  vrep  vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5  ad=0.44 as=0.44 pd=3.58  ps=3.58   $ Vgs 0.72 V at tt
+XMV   vrep  vrep  vss  vss sky130_fd_pr__nfet_01v8 w=1   l=1.75 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ current density of the linear pairs
 XCV1  vcm   vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15                                             $ 0.45 pF, holds vcm against gate kicks
 
 * ----------------------------------------------------------------------------

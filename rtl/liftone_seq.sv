@@ -39,7 +39,7 @@ module liftone_seq (
     // Reset synchroniser
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) sync <= 2'b00;
-        else     sync <= {sync[0], 1'b1};
+        else          sync <= {sync[0], 1'b1};
     end
 
     assign run = sync[1];

@@ -9,14 +9,14 @@
 * ----------------------------------------------------------------------------
 * One threshold at mid-supply. adc_bridge has no hysteresis, and any gap
 * between in_low and in_high passes X to Icarus, which counts it as an edge.
-Aclk     [clk en]      [clk_d en_d]     seq_in
+Ain      [clk en]      [clk_d en_d]     seq_in
 .model seq_in  adc_bridge (in_low={vdd/2} in_high={vdd/2})
 
 * ----------------------------------------------------------------------------
 *  Sequencer
 * ----------------------------------------------------------------------------
 Aseq     [clk_d en_d]  [pre_d hold_d valid_d]  seq_logic
-.model seq_logic d_cosim (simulation="ivlng" sim_args=["$ROOT/build/liftone_seq.vvp"])
+.model seq_logic d_cosim (simulation="ivlng" sim_args=["liftone_seq.vvp"])
 
 * ----------------------------------------------------------------------------
 *  Output bridges
@@ -28,3 +28,13 @@ Aout     [pre_d hold_d valid_d]  [pre hold valid]  seq_out
 .model seq_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2})
 
 .ends liftone_seq
+
+* ----------------------------------------------------------------------------
+*  Icarus image
+* ----------------------------------------------------------------------------
+* ngspice lowercases the sim_args path, so an absolute path under a project
+* root with capitals is never found. The image is copied into the run folder
+* before the first analysis, which is when d_cosim loads it.
+.control
+shell cp $ROOT/build/liftone_seq.vvp liftone_seq.vvp
+.endc

@@ -196,24 +196,19 @@ expect_loop phase_margin.sweep_starts_late {f_start 2e6} 0 {} {
 } {{phase_margin: loop gain below 1 at the first frequency}}
 
 # ----------------------------------------------------------------------------
-#  Sequencer RTL in Icarus
+#  Sequencer testbench, on the RTL and on the kit-cell netlist
 # ----------------------------------------------------------------------------
-set bench [file join $root tests seq liftone_seq_tb.sv]
-if {![file exists $bench]} {
-    report seq.testbench 0 "tests/seq/liftone_seq_tb.sv missing"
-} else {
-    set dir [file join $work seq]
-    file mkdir $dir
-    if {[catch {exec iverilog -g2012 -o [file join $dir tb.vvp] $bench [file join $root rtl liftone_seq.sv] 2>@1} message]} {
-        report seq.compile 0 $message
+foreach {name image} {seq.rtl build/liftone_seq_tb.vvp seq.cells build/liftone_seq_gl_tb.vvp} {
+    if {[catch {exec make -s -C $root $image 2>@1} message]} {
+        report $name 0 "build failed: $message"
+        continue
+    }
+    catch {exec vvp -n [file join $root $image] 2>@1} log
+    puts $log
+    if {[regexp -line {^seq: (\d+) passed, (\d+) failed$} $log -> good bad]} {
+        report $name [expr {$bad == 0 && $good > 0}] "$good passed, $bad failed"
     } else {
-        catch {exec vvp -n [file join $dir tb.vvp] 2>@1} log
-        puts $log
-        if {[regexp -line {^seq: (\d+) passed, (\d+) failed$} $log -> good bad]} {
-            report seq.testbench [expr {$bad == 0 && $good > 0}] "$good passed, $bad failed"
-        } else {
-            report seq.testbench 0 "no closing line from the testbench"
-        }
+        report $name 0 "no closing line from the testbench"
     }
 }
 

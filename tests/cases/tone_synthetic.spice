@@ -19,11 +19,14 @@ bneg   outn       0 v = 1.0 - 0.5*v(amp)*(sin(2*pi*10e6*time + 0.3) + h2*sin(4*p
 set num_threads=1
 set record_end = 9e-6
 set grid_step = 0.2e-9
+set window_start = 0
+set window_end = 9e-6
 set record_stop = 9e-6
 set release_time = 2.05e-7
 tran 0.2n $record_stop 0 0.2n
 .endc
 .include bench/envelope.spice
+.include bench/settle.spice
 .include bench/measure.spice
 .include bench/release.spice
 .end

@@ -1,0 +1,109 @@
+.. ===========================================================================
+..  design_review.rst      findings against the plan and how each is covered
+.. ===========================================================================
+
+====================
+liftone design review
+====================
+
+1. Findings
+===========
+
+The plan was reviewed before design work, and the review's findings were
+worked into the first cut. A later reading of the plan added three cases
+(R1 to R3). The table gives each failing case, its severity, the fix and
+the run or test that covers it. Runs are schematic unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Linear stages with more gain below the tone than at it, so the step
+       left on C_C when pre falls clips stage 7.
+     - serious
+     - Each linear stage has its own 21 kOhm load resistors (pole near
+       5 MHz, gm near 125 uA/V). hold falls 8 cycles after pre.
+     - bench/stage.spice prints gain_ratio_2mhz (own row, at most 1.3).
+       The chain bench prints release_peak_mv, the stage-7 input from pre
+       to hold.
+   * - DR2
+     - A linear loop climbs too slowly from a low start.
+     - serious
+     - Replica preset of the control node while pre is high, and a
+       large-signal assist in both directions.
+     - The startup bench from vss and from vdd at every corner. The wake
+       rows of the chain bench.
+   * - DR3
+     - Switches on nodes between 0.8 V and 1.3 V cannot conduct at
+       ss_cold.
+     - serious
+     - bootsw, an nfet whose Vgs is held at vdd by a MIM charged while the
+       switch is off.
+     - bench/stage.spice prints ron_kohm at the coupling node's bias (own
+       row, at most 5 kOhm) at every corner.
+   * - DR4
+     - The detector's small full scale makes the amplitude depend on
+       sub-millivolt matching.
+     - serious
+     - Detector pairs at Vov near zero with 25 um2 devices, op-amp inputs of
+       150 um2.
+     - The 20-sample mismatch run of hd2_mismatch, which also gates the
+       amplitude of every sample (own row amplitude_mismatch).
+   * - DR5
+     - The loop's crossover rises 30 % at ss_cold and overshoots.
+     - serious
+     - Loop set for 60 degrees at its fastest corner.
+     - loop_stability at every corner.
+   * - DR6
+     - A supply-ratiometric vcm starves the NMOS tails at ss_cold.
+     - serious
+     - vcm from an NMOS replica at the linear pairs' current density plus
+       0.35 V.
+     - The chain bench prints tail_vds_v for every stage (own row, at least
+       0.2 V at ss_cold).
+   * - DR7
+     - The chain record ends too soon after tone_valid.
+     - moderate
+     - Enable at 0.2 us, record to 9 us, final amplitude from the last
+       0.2 us. The measurement lives in bench/envelope.spice,
+       bench/settle.spice and bench/measure.spice.
+     - tests/run.tcl on tests/cases/tone_synthetic.spice, with a known
+       9 % error at the flag.
+   * - DR8
+     - A counted tone_valid stays high over an absent tone.
+     - moderate
+     - Missing-edge detector and a window comparator on vsig against vref.
+     - Not built yet, listed in signoff/pending.
+   * - DR9
+     - The sign-off run takes about 30 minutes, not 15.
+     - moderate
+     - Short model run from the preset, faults on short benches.
+     - The time of each CI run.
+   * - R1
+     - Bootstrapped switches have no stored charge when enable rises after a
+       long power-down.
+     - serious
+     - pre is low in reset, so every bootsw is off and charging, and rises
+       at the first clock edge after the synchronised release.
+     - tests/seq (reset state), bench/stage.spice (pre low from power-up,
+       then the on-resistance), the chain bench from power-down.
+   * - R2
+     - The startup bench can release the control node while the preset is
+       still on.
+     - serious
+     - pre, not hold, ends the preset (loop_amp has both ports). The
+       startup bench clamps the control node at the rail until hold falls.
+     - The startup bench.
+   * - R3
+     - Offset and supply together take the amplitude outside 15 % on parts
+       that pass every row.
+     - moderate
+     - The mismatch samples are held to 170 to 230 mVpp narrowed by the
+       5 % supply shift of the ratiometric reference.
+     - Own row amplitude_mismatch on the 20 samples at tt.
