@@ -30,9 +30,10 @@ ribloop ibloop 0 100k
 * ----------------------------------------------------------------------------
 *  Stage 1, a linear stage and stage 7, each with its real load
 * ----------------------------------------------------------------------------
-* Stage 1 is held with its pair fully steered, as it is between edges.
+* Stage 1 is held with both gates high, the balanced point of its switching.
+* Fully steered, it integrates a DC current onto C1 and rails one output.
 vsqp   sqp    0 {vdd}
-vsqn   sqn    0 0
+vsqn   sqn    0 {vdd}
 vpre   pre    0 0
 vpreb  preb   0 {vdd}
 evcm   vcmbuf 0 vcm 0 1
