@@ -48,3 +48,71 @@ mode 50 mV low in the first stage-1 run at tt. A matching pfet diode on the
 sense side cut the error to 42 mV. The remaining error has not been traced.
 It is left for now, because stage 2's coupling network takes its bias from
 this node and the 42 mV only shifts stage 2's input common mode.
+
+6. Detector and op-amp slow to start
+====================================
+
+In the first loop runs (schematic, tt, behavioural chain) the detector's
+filter capacitors started near refcm and took over 1 us to come down on the
+2 uA tails, and the op-amp's mirrors, drawn as plain width ratios, gave a
+0.82 uA tail and 0.40 uA sinks through narrow-width effects. Each detector
+tail now gets 10 uA more while pre is high, and every mirror is built from
+equal fingers.
+
+7. Assist comparator that never tripped
+=======================================
+
+The assist's window comparators used a 7:6 mirror, which put their threshold
+above the detector's full scale, so the assist never acted from a low start.
+A 12:11 mirror sets the threshold near half the full scale.
+
+8. Switch charge on the control node
+====================================
+
+When a bootsw opens, its bottom plate is discharged while the gate is still
+high, which pulls pin a down by about 30 mV on a 0.7 pF node. With vctl on
+pin a, the preset came out 11 % low. Every bootsw in loop_amp now has pin a
+on the low-impedance side.
+
+9. Sequencer not cleared at power-on under d_cosim
+==================================================
+
+d_cosim sets en before time zero, so Icarus saw no falling edge on the
+asynchronous clear, and the flip-flops stayed unknown until the first clock,
+with hold low. The image built for d_cosim (LIFTONE_COSIM) delays the clear
+by 1 ps, which gives the edge that the kit cells' level-sensitive clear does
+not need.
+
+10. Icarus image not found under a path with capitals
+=====================================================
+
+ngspice lowercases the sim_args path of d_cosim, even inside quotes, so the
+image was not found under a project root with capitals, and the sequencer's
+outputs stayed at zero with only a warning. The image is now copied into the
+run folder by a control block in rtl/liftone_seq_cosim.spice, and d_cosim
+loads it by its bare name.
+
+11. Start-up bench with two transients
+======================================
+
+The first start-up bench ran one transient from vss and then altered the
+clamp to vdd and ran again. d_cosim cannot restart its Icarus image, so the
+second run had no sequencer. Both starts now run in one transient, with en
+low between them to reset the logic.
+
+12. CMFB bench with stage 1 fully steered
+=========================================
+
+The CMFB bench first held stage 1's pair fully steered. A steered pair
+integrates a DC current onto C1 and rails one output, so at ss_cold the
+common-mode loop had no gain at all. The bench now holds both gates high,
+the balanced point that the switching passes through.
+
+13. Tail headroom at ss_cold
+============================
+
+The chain at ss_cold (schematic) gave 0.166 V across the stage-2 tail,
+below the 0.2 V of DR6. The vcm replica ran at a fifth of the linear pairs'
+current density, so vcm did not carry their Vgs. The replica now runs at the
+pairs' density (1/1.75 at 5 uA), and the tails have 0.23 V or more at
+ss_cold.

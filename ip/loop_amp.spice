@@ -53,27 +53,42 @@ XRrep    repsrc  vss     vss     sky130_fd_pr__res_high_po w=0.35 l=49.28
 * ----------------------------------------------------------------------------
 *  Large-signal assist
 * ----------------------------------------------------------------------------
-* Each window comparator trips about 5 mV from balance, half the detector's
-* full scale, through a 12:11 mirror on one side of its pair.
-XMctu    tailu   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=2  ad=0.58 as=0.58 pd=4.58  ps=4.58    $ 0.5 uA
-XMupi    trigup  inp     tailu   vdd   sky130_fd_pr__pfet_01v8 w=8   l=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMupr    diodeu  inn     tailu   vdd   sky130_fd_pr__pfet_01v8 w=8   l=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMupd    diodeu  diodeu  vss     vss  sky130_fd_pr__nfet_01v8 w=11  l=4  nf=11 ad=1.45 as=1.74 pd=12.9 ps=15.48  $ 1 um fingers
-XMupm    trigup  diodeu  vss     vss  sky130_fd_pr__nfet_01v8 w=12  l=4  nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06 $ ratio 12/11, trips near 5 mV
-XMctd    taild   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=2  ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMdni    dioded  inp     taild   vdd   sky130_fd_pr__pfet_01v8 w=8   l=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMdnr    trigdn  inn     taild   vdd   sky130_fd_pr__pfet_01v8 w=8   l=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMdnd    dioded  dioded  vss     vss  sky130_fd_pr__nfet_01v8 w=11  l=4  nf=11 ad=1.45 as=1.74 pd=12.9 ps=15.48
-XMdnm    trigdn  dioded  vss     vss  sky130_fd_pr__nfet_01v8 w=12  l=4  nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+* The assist watches the control current itself, not the detected amplitude.
+* The amplitude goes as ictl^4 or steeper and reaches the detector 0.2 to
+* 0.5 us late, so an assist driven by the detector overshoots and relaxes.
+* Two half-size copies of the follower compare ictl with 0.6 and 1.4 of the
+* replica's current and clamp the control node into that window at once.
+* The lower edge stays at 0.6 because lock sits as low as 0.72 of the
+* replica's current at ss_cold.
+XMsenlo  lowsense vctl   senlo   vss  sky130_fd_pr__nfet_01v8 w=5   l=1  ad=1.45 as=1.45 pd=10.58 ps=10.58   $ half of the follower
+XRsenlo1 senlo   senlom  vss     sky130_fd_pr__res_high_po w=0.35 l=49.28                                    $ 100 kOhm, twice the follower's
+XRsenlo2 senlom  vss     vss     sky130_fd_pr__res_high_po w=0.35 l=49.28
+XMreflo  lowsense vbp    vdd     vdd  sky130_fd_pr__pfet_01v8 w=6   l=2  nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ 1.5 uA, 0.6 of nominal
+XMsenhi  highsense vctl  senhi   vss  sky130_fd_pr__nfet_01v8 w=5   l=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRsenhi1 senhi   senhim  vss     sky130_fd_pr__res_high_po w=0.35 l=49.28
+XRsenhi2 senhim  vss     vss     sky130_fd_pr__res_high_po w=0.35 l=49.28
+XMrefhi  highsense vbp   vdd     vdd  sky130_fd_pr__pfet_01v8 w=14  l=2  nf=4 ad=2.03 as=3.05 pd=15.16 ps=22.74 $ 3.5 uA, 1.4 of nominal
 
-XMupsw   upmir   trigup  upon    vss  sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Full-swing flags, idle switches leak nothing
+XMlowp   lowb    lowsense vdd    vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlown   lowb    ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=1   l=8  ad=0.29 as=0.29 pd=2.58  ps=2.58    $ 0.5 uA
+XMupfp   upflag  lowb    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMupfn   upflag  ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=1   l=8  ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMdnfp   dnflag  highsense vdd   vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdnfn   dnflag  ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=1   l=8  ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* Assist currents, twice the transconductor's
+XMupsw   upmir   upflag  upon    vss  sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMupgate upon    holdb   upsink  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMupsink upsink  ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=1   l=8  ad=0.29 as=0.29 pd=2.58  ps=2.58    $ 0.5 uA, 0.7 V/us on Cint
-XMupdio  upmir   upmir   vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMupout  vctl    upmir   vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMdnsw   vctl    trigdn  dnon    vss  sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMupsink upsink  ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=4   l=8  nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74   $ 2 uA, 2.7 V/us on Cint
+XMupdio  upmir   upmir   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4   l=1  ad=1.16 as=1.16 pd=8.58  ps=8.58    $ small gate, stops within 10 ns
+XMupout  vctl    upmir   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4   l=1  ad=1.16 as=1.16 pd=8.58  ps=8.58
+* The mirror gate is pulled to vdd as the flag falls, so the up current ends
+* at once instead of decaying through the diode.
+XMupstop upmir   upflag  vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMdnsw   vctl    dnflag  dnon    vss  sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdngate dnon    holdb   dnsink  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdnsink dnsink  ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=1   l=8  ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMdnsink dnsink  ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=4   l=8  nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74   $ 2 uA
 
 * ----------------------------------------------------------------------------
 *  Power-down
@@ -98,8 +113,11 @@ Cw_mirror  mirror  vss 1f
 Cw_vbp     vbp     vss 2f
 Cw_vcn     vcn     vss 1f
 Cw_source  source  vss 1f
-Cw_trigup  trigup  vss 1f
-Cw_trigdn  trigdn  vss 1f
+Cw_lowsense  lowsense  vss 1f
+Cw_highsense highsense vss 1f
+Cw_lowb    lowb    vss 1f
+Cw_upflag  upflag  vss 1f
+Cw_dnflag  dnflag  vss 1f
 Cw_upmir   upmir   vss 1f
 
 .ends loop_amp

@@ -19,17 +19,16 @@ The chain and its loop are shown below. Every block is a SPICE subcircuit in
 ip/, and the sequencer is SystemVerilog in rtl/.
 
 ```
-           en ──────────────┬─────────────────────────────────────────┐
-                            │                                         │
- sq_in ──► sq_buf ─sqp,sqn─►│ S1 ──► S2 ──► S3 ──► S4 ──► S5 ──► S6 ──► S7 ──┬──► outp, outn
-             │           integ_slew  └───────── integ ─────────┘   integ_out │
-             │ clk            ▲              ▲  pre (precharge)       ▲      │
-             ▼                │ itail1..7    │                        │      ▼
-        liftone_seq ── pre, hold ─────────────────────────┐         rms_det ◄── ref_ladder
-             │                │                            ▼           │ vsig, vref
-             ▼            bias_gen ◄──────── ictl ────── loop_amp ◄────┘
-        tone_valid            ▲
-                          ibias, en
+              en
+              │
+ sq_in ──► sq_buf ──► S1 ──► S2 ─► S3 ─► S4 ─► S5 ─► S6 ──► S7 ──┬──► outp, outn
+              │      slew    └────── integ, x5 ──────┘     out   │
+              │ clk   ▲                  ▲                  ▲     ▼
+              ▼       └───── itail1..7 ──┴──────────────────┘   rms_det ◄── ref_ladder
+        liftone_seq          bias_gen ◄──── ictl ──── loop_amp ◄──┘  vsig, vref
+           │    │ pre, hold     ▲                        ▲
+           ▼    └───────────────┼────────────────────────┘
+       tone_valid             ibias
 ```
 
 | Block | Function |
