@@ -116,3 +116,43 @@ below the 0.2 V of DR6. The vcm replica ran at a fifth of the linear pairs'
 current density, so vcm did not carry their Vgs. The replica now runs at the
 pairs' density (1/1.75 at 5 uA), and the tails have 0.23 V or more at
 ss_cold.
+
+14. Relaxation oscillation from either rail
+===========================================
+
+With the control node released from vss or vdd (startup bench, tt,
+schematic), the loop swung ictl between about 2.5 and 6.5 uA every 2.5 us
+and never settled. The amplitude goes as ictl to the fourth power or more,
+and the detector and the chain answer 0.2 to 0.5 us late, so an assist
+driven by the detected amplitude ramped vctl far past lock at 0.7 V/us. The
+assist now watches the control current itself. Two half-size copies of the
+follower compare ictl with 0.6 and 1.4 of the replica's current and switch
+2 uA into the integrating capacitor, which needs no chain delay.
+
+15. Clamp edge too close to lock
+================================
+
+The first clamp put its lower edge at 0.7 of the replica's current, and
+lock sits at 0.72 at ss_cold, so with mismatch the clamp could take over
+from the loop at lock. The edge was moved to 0.6.
+
+16. Clamp current lingering after switch-off
+============================================
+
+The up mirror's 0.27 pF gate kept the 2 uA flowing after the flag fell, and
+vctl rose well past the edge, which cost about 1 us of clipped tone. A
+smaller mirror (4/1) and a pfet that pulls its gate to vdd on switch-off
+stop it at once.
+
+17. Loop offset that killed the tone under mismatch
+===================================================
+
+In the first mismatch run of the chain (schematic, tt, seeds 1 to 4) one
+sample settled at 0.06 mVpp and another at 143 mVpp. The net offset of the
+loop was near 2 mV sigma against a detector full scale of 8.8 mV, and most
+of it came from the op-amp's 16 um2 folding sinks and pfet mirror, whose
+current mismatch is divided by an input gm of only 6 uA/V. The sinks, the
+mirror and every nfet mirror on ibn were lengthened to 20 um, the inputs
+were reshaped to 60/2.5 for more gm, and the detector pairs and tails were
+made four times larger. In DC runs over eight seeds the op-amp's offset fell
+from about 2 mV to 0.65 mV sigma and the detector's from 0.75 to 0.37 mV.

@@ -12,6 +12,10 @@ XMbp     vbp     ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=4   l=8  nf=4 ad
 XMpd     vbp     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=8   l=2  nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ 2 uA, 2 um fingers like every pfet mirror
 XMcn     vcn     vcn     vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=4  ad=0.15 as=0.15 pd=1.58  ps=1.58    $ cascode gate, folding nodes near 0.3 V
 XMcnp    vcn     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=2  ad=0.58 as=0.58 pd=4.58  ps=4.58    $ 0.5 uA
+* The folding sinks have a diode of their own, so their 20 um gates do not
+* slow the start of ibn, which sets the preset replica while pre is high.
+XMsinkp  vsink   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=8   l=2  nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ 2 uA from the bias pfet
+XMsinkd  vsink   vsink   vss     vss  sky130_fd_pr__nfet_01v8 w=4   l=20 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74   $ 2 uA, twice each sink
 
 * ----------------------------------------------------------------------------
 *  Folded-cascode transconductor
@@ -22,8 +26,8 @@ XMcnp    vcn     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=2  ad=0.58
 XMtail   tail    vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=4   l=2  nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ 1 uA, gm 5.5 uA/V
 XMinn    foldl   inn     tail    vdd  sky130_fd_pr__pfet_01v8 w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58   $ 150 um2 for offset
 XMinp    foldr   inp     tail    vdd  sky130_fd_pr__pfet_01v8 w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
-XMsinkl  foldl   ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=8  nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16   $ 1 uA
-XMsinkr  foldr   ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=8  nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMsinkl  foldl   vsink   vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16   $ 1 uA, 20 um long for current matching
+XMsinkr  foldr   vsink   vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 XMcasl   mirror  vcn     foldl   vss  sky130_fd_pr__nfet_01v8 w=2   l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58    $ 0.5 uA at balance
 XMcasr   out     vcn     foldr   vss  sky130_fd_pr__nfet_01v8 w=2   l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
 XMloadl  mirror  mirror  vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=8  ad=0.58 as=0.58 pd=4.58  ps=4.58
@@ -46,7 +50,7 @@ Xpreset  replica vctl    pre   preb vdd vss bootsw
 * ----------------------------------------------------------------------------
 XMfollow ictl    vctl    source  vss  sky130_fd_pr__nfet_01v8 w=10  l=1  ad=2.9  as=2.9  pd=20.58 ps=20.58   $ Vdsat 0.1 V, ictl pin down to 0.65 V
 XRfollow source  vss     vss     sky130_fd_pr__res_high_po w=0.35 l=49.28                                    $ 50 kOhm, 0.25 V at 5 uA
-XMrepsrc replica vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=20  l=2  nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48  $ 5 uA, the nominal ictl
+XMrepsrc replica vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=18  l=2  nf=9  ad=2.9 as=2.9  pd=22.9 ps=22.9   $ 4.5 uA, the ictl of lock at tt
 XMrep    replica replica repsrc  vss  sky130_fd_pr__nfet_01v8 w=10  l=1  ad=2.9  as=2.9  pd=20.58 ps=20.58
 XRrep    repsrc  vss     vss     sky130_fd_pr__res_high_po w=0.35 l=49.28
 
@@ -111,6 +115,7 @@ Cw_foldl   foldl   vss 1f
 Cw_foldr   foldr   vss 1f
 Cw_mirror  mirror  vss 1f
 Cw_vbp     vbp     vss 2f
+Cw_vsink   vsink   vss 1f
 Cw_vcn     vcn     vss 1f
 Cw_source  source  vss 1f
 Cw_lowsense  lowsense  vss 1f
