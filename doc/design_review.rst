@@ -36,7 +36,9 @@ the run or test that covers it. Runs are schematic unless named otherwise.
      - A linear loop climbs too slowly from a low start.
      - serious
      - Replica preset of the control node while pre is high, and a
-       large-signal assist in both directions.
+       large-signal assist in both directions. The assist watches the
+       control current (0.6 and 1.4 of the replica's) rather than the
+       detected amplitude, which had relaxed through the chain's delay.
      - The startup bench from vss and from vdd at every corner. The wake
        rows of the chain bench.
    * - DR3
@@ -52,7 +54,8 @@ the run or test that covers it. Runs are schematic unless named otherwise.
        sub-millivolt matching.
      - serious
      - Detector pairs at Vov near zero with 25 um2 devices, op-amp inputs of
-       150 um2.
+       150 um2, op-amp folding sinks 20 um long. The net offset is still
+       above the plan's 1 mV, see signoff/pending.
      - The 20-sample mismatch run of hd2_mismatch, which also gates the
        amplitude of every sample (own row amplitude_mismatch).
    * - DR5

@@ -149,10 +149,25 @@ stop it at once.
 
 In the first mismatch run of the chain (schematic, tt, seeds 1 to 4) one
 sample settled at 0.06 mVpp and another at 143 mVpp. The net offset of the
-loop was near 2 mV sigma against a detector full scale of 8.8 mV, and most
-of it came from the op-amp's 16 um2 folding sinks and pfet mirror, whose
-current mismatch is divided by an input gm of only 6 uA/V. The sinks, the
-mirror and every nfet mirror on ibn were lengthened to 20 um, the inputs
-were reshaped to 60/2.5 for more gm, and the detector pairs and tails were
-made four times larger. In DC runs over eight seeds the op-amp's offset fell
-from about 2 mV to 0.65 mV sigma and the detector's from 0.75 to 0.37 mV.
+loop was near 2 mV sigma against a detector full scale of 8.8 mV. In DC runs
+over eight seeds the op-amp alone showed about 2 mV sigma, most of it from
+its 16 um2 folding sinks and pfet mirror, whose current mismatch is divided
+by an input gm of only 6 uA/V. The sinks were lengthened to 20 um. Their
+current mismatch falls with length only, not with width. The run with seeds
+1 to 6 after the fix spread from 152 to 242 mVpp with no dead tone, so the
+offset is still larger than the plan's 1 mV. A longer pfet mirror and a
+detector with four times the device area were tried and are not used (next
+entry).
+
+18. Long bias gates that slowed the preset
+==========================================
+
+Lengthening every nfet mirror on ibn to 20 um put about 3.7 pF of gate on a
+2 uA node. The bias came up over 1.6 us, the replica node was still low
+while pre was high, and the preset landed at half of lock (chain, tt,
+schematic: settling 6.8 us, 73 % error at tone_valid). By estimate, the
+20/20 pfet mirror tried with it also put a pole near 125 kHz inside the
+loop. Only the folding sinks are long
+now, on a diode of their own, and the mirror keeps its 2/8 size. A detector
+with 100 um2 pairs and 3.6 pF coupling capacitors also slowed the loop
+(settling 5.0 us) and was set aside for the same reason.

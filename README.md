@@ -46,7 +46,38 @@ ip/, and the sequencer is SystemVerilog in rtl/.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/liftone.toml` of the
+sign-off configuration on a clean clone, with every block as a schematic
+(transistors with junction areas and estimated wire loads, no extracted
+layout yet). Each row is judged at tt (1.80 V, 27 C), ss_cold (ss, 1.71 V,
+-40 C, high resistors and capacitors) and ff_hot (ff, 1.89 V, 85 C, low
+resistors and capacitors) unless it names one corner.
+
+| Figure | Limit | Worst | At | Range over the corners | Bench | Source |
+|---|---|---|---|---|---|---|
+| Amplitude at typical (mVpp) | 170 to 230 | 194.7 | tt | | chain | schematic |
+| Amplitude (mVpp) | 170 to 230 | 179.7 | ss_cold | 179.7 to 212.1 | chain | schematic |
+| HD3 (dBc) | -40 | -58.6 | tt | -60.3 to -58.6 | chain | schematic |
+| HD3 at typical, stretch (dBc) | -48 | -58.6 | tt | | chain | schematic |
+| HD2, worst of 20 mismatch samples (dBc) | -45 | -63.5 | tt | -84.6 to -63.5 | chain | schematic |
+| Enable to tone_valid (us) | 5 | 4.30 | ss_cold | 4.30 to 4.30 | chain | schematic |
+| Amplitude error at tone_valid (%) | 5 | 4.64 | ff_hot | 0.17 to 4.64 | chain | schematic |
+| Enable to 5 % of final, stretch (us) | 2 | 4.30 | ff_hot | 2.50 to 4.30, missed | chain | schematic |
+| Supply power (mW) | 1.2 | 1.036 | tt | | chain | schematic |
+| Power-down current (uA) | 1 | 0.174 | ff_hot | | powerdown | schematic |
+| Loop overshoot after a reference step (%) | 10 | 0.18 | ff_hot | 0.002 to 0.18 | loop | schematic |
+| CMFB phase margin, worst OTA (deg) | 60 min | 68.8 | ff_hot | 68.8 to 123.8 | cmfb | schematic |
+| Loop from either rail to 5 % of final (us) | 5 | 3.59 | ff_hot | 2.29 to 3.59 | startup | schematic |
+| Amplitude of the mismatch samples (mVpp) | 178.9 to 219 | 116.8 | tt | 116.8 to 242.4, missed | chain | schematic |
+
+The project's own rows from the design review also hold: the linear stage's
+gain at 2 MHz is at most 1.28 times its gain at 10 MHz (limit 1.3), the
+precharge switch has at most 1.27 kOhm (limit 5 kOhm), and every tail keeps
+0.23 V or more at ss_cold (limit 0.2 V). The mismatch samples' amplitude
+(mean 187 mVpp, sigma 32 mVpp) misses its row, because the amplitude loop's
+net offset is larger than its detector's full scale allows. That row, the
+model, the logic rows, the flow, the drawn core and the planted faults are
+open, as signoff/pending lists.
 
 ## 3. Use
 
