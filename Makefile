@@ -4,7 +4,7 @@
 
 SIGNOFF_CONFIG := signoff/liftone.toml
 
-.PHONY: all test signoff chain clean
+.PHONY: all test signoff chain mismatch crossings clean
 
 all: rtl
 
@@ -22,6 +22,35 @@ signoff: all
 # One chain run at the typical corner, without the mismatch samples
 chain: all
 	signoff sim $(SIGNOFF_CONFIG) chain --corner tt --samples 0
+
+# ----------------------------------------------------------------------------
+#  Recorded sweeps, outside CI
+# ----------------------------------------------------------------------------
+# 60 mismatch samples of the chain at tt, summarised in doc/mismatch.rst
+MISMATCH_SAMPLES := 60
+MISMATCH_NETLIST := schematic
+CORES            := $(shell nproc)
+
+mismatch: all
+	signoff sim $(SIGNOFF_CONFIG) chain --corner tt --samples $(MISMATCH_SAMPLES) \
+	    -j $(CORES) --out build/mismatch > build/mismatch.log 2>&1 || (cat build/mismatch.log; exit 1)
+	cat build/mismatch.log
+	tclsh bench/mismatch.tcl build/mismatch/spec/chain \
+	    "make mismatch ($(MISMATCH_SAMPLES) samples)" "$(MISMATCH_NETLIST)" \
+	    doc/mismatch.rst $(SIGNOFF_CONFIG) signoff/liftone.limits.toml
+
+# Block benches and the chain at each crossing, one signoff sim a corner
+CROSSINGS_CONFIG  := signoff/crossings.toml
+CROSSINGS         := $(shell sed -n 's/^name *= *"\(x_[a-z0-9_]*\)".*/\1/p' $(CROSSINGS_CONFIG))
+CROSSINGS_BENCHES := stage cmfb master loop startup chain
+
+crossings: $(CROSSINGS:%=build/crossings/%.log)
+	tclsh bench/crossings.tcl build/crossings "make crossings" doc/crossings.rst $(CROSSINGS)
+
+build/crossings/%.log: all
+	@mkdir -p build/crossings
+	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $* --samples 0 \
+	    -j 2 --out build/crossings/$* > $@.part 2>&1; status=$$?; mv $@.part $@; exit $$status
 
 clean:
 	rm -rf build

@@ -5,10 +5,14 @@
 
 yosys -import
 
-if {[info exists ::env(PDK_ROOT)]} {
-    set pdk_root $::env(PDK_ROOT)
-} else {
-    set pdk_root /opt/pdk
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    puts stderr "synth.tcl: PDK_ROOT is not set, so the sky130A cells cannot be found"
+    exit 1
+}
+set pdk_root $::env(PDK_ROOT)
+if {![file isdirectory $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd]} {
+    puts stderr "synth.tcl: $pdk_root holds no sky130A/libs.ref/sky130_fd_sc_hd"
+    exit 1
 }
 set cell_dir   $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd
 set liberty    $cell_dir/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

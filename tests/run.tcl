@@ -196,6 +196,94 @@ expect_loop phase_margin.sweep_starts_late {f_start 2e6} 0 {} {
 } {{phase_margin: loop gain below 1 at the first frequency}}
 
 # ----------------------------------------------------------------------------
+#  Mismatch and crossing summaries on synthetic logs
+# ----------------------------------------------------------------------------
+proc run_summary {case script arguments} {
+    global root work
+    set out [file join $work $case.rst]
+    file delete -force $out
+    set status [catch {exec tclsh [file join $root bench $script] {*}$arguments 2>@1} log]
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    list $status $figures $log $out
+}
+
+proc expect_summary {case script arguments expected says} {
+    lassign [run_summary $case $script $arguments] status figures log out
+    set problems {}
+    if {[llength $expected] > 0} {
+        if {$status != 0} { lappend problems "failed: $log" }
+        if {![file exists $out]} { lappend problems "no document written" }
+        foreach {name value} $expected {
+            if {![dict exists $figures $name]} {
+                lappend problems "$name missing"
+            } elseif {abs([dict get $figures $name] - $value) > 0.01} {
+                lappend problems "$name = [dict get $figures $name], expected $value"
+            }
+        }
+    } else {
+        if {$status == 0} { lappend problems "passed on a broken input" }
+        if {[file exists $out]} { lappend problems "wrote a document from a broken input" }
+    }
+    foreach text $says {
+        if {[string first $text $log] < 0} { lappend problems "no line '$text'" }
+    }
+    report $case [expr {[llength $problems] == 0}] [join $problems "; "]
+}
+
+set cases  [file join $root tests cases]
+set limits [file join $cases mismatch limits.toml]
+
+# Three samples of 190, 200 and 230 mVpp: mean 206.67, sigma 20.82, and the
+# 230 mVpp sample is outside 178.9 to 219. The second folder holds the same
+# values on other seeds, so a pick that keeps the first or last seen fails.
+foreach case {rising falling} {
+    expect_summary mismatch.$case mismatch.tcl \
+        [list [file join $cases mismatch $case] test schematic [file join $work mismatch.$case.rst] $limits] {
+        mismatch_samples        3
+        mismatch_mean_mvpp      206.667
+        mismatch_sigma_mvpp     20.817
+        mismatch_least_mvpp     190.0
+        mismatch_greatest_mvpp  230.0
+        mismatch_worst_hd2_dbc  -50.0
+        mismatch_failing        1
+    } {}
+}
+foreach {case says} {
+    truncated {the run did not finish}
+    missing   {no hd2_dbc}
+    garbled   {printed as 'nan'}
+} {
+    expect_summary mismatch.$case mismatch.tcl \
+        [list [file join $cases mismatch $case] test schematic [file join $work mismatch.$case.rst] $limits] {} [list $says]
+}
+expect_summary mismatch.empty mismatch.tcl \
+    [list [file join $cases crossings] test schematic [file join $work mismatch.empty.rst] $limits] {} {{no sample folders}}
+
+# Two corners, the second with two missed rows
+expect_summary crossings.good crossings.tcl \
+    [list [file join $cases crossings good] test [file join $work crossings.good.rst] hot cold] {
+    crossings_corners     2
+    crossings_missed_rows 2
+} {}
+expect_summary crossings.swapped crossings.tcl \
+    [list [file join $cases crossings good] test [file join $work crossings.swapped.rst] cold hot] {
+    crossings_corners     2
+    crossings_missed_rows 2
+} {}
+foreach {case says} {
+    truncated {the run did not finish}
+    error     {SIGNOFF ERROR}
+} {
+    expect_summary crossings.$case crossings.tcl \
+        [list [file join $cases crossings $case] test [file join $work crossings.$case.rst] hot] {} [list $says]
+}
+expect_summary crossings.missing_corner crossings.tcl \
+    [list [file join $cases crossings good] test [file join $work crossings.missing_corner.rst] hot warm] {} {{no log}}
+
+# ----------------------------------------------------------------------------
 #  Sequencer testbench, on the RTL and on the kit-cell netlist
 # ----------------------------------------------------------------------------
 foreach {name image} {seq.rtl build/liftone_seq_tb.vvp seq.cells build/liftone_seq_gl_tb.vvp} {
