@@ -42,6 +42,7 @@ if t_pre_fall > 0 & t_hold_fall > t_pre_fall
   let release_peak_mv = 1000*release_peak
   echo "release_peak_mv = $&release_peak_mv"
 end
+set hold_fall = "$&t_hold_fall"
 
 * Tail headroom of every stage, one line each, over the last microsecond
 foreach tail xdut.x1.tail xdut.x2.tail xdut.x3.tail xdut.x4.tail xdut.x5.tail xdut.x6.tail xdut.x7.tail
@@ -58,4 +59,18 @@ end
 .include bench/envelope.spice
 .include bench/settle.spice
 .include bench/measure.spice
+
+* ----------------------------------------------------------------------------
+*  Amplitude when hold falls, as a share of final
+* ----------------------------------------------------------------------------
+.control
+let t_hold = $hold_fall
+if record_ok = 1 & t_hold > 0
+  let hold_cycle       = floor(t_hold/tone_period)
+  let preset_error_pct = 100*(cycle_mvpp[hold_cycle]/final_mvpp - 1)
+  echo "preset_error_pct = $&preset_error_pct"
+else
+  echo "chain: hold never falls, so no preset error"
+end
+.endc
 .end
