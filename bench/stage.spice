@@ -8,14 +8,24 @@ liftone stage bench
 .include ip/integ.spice
 
 * ----------------------------------------------------------------------------
-*  Bias at the nominal control current
+*  Bias at the middle of the trim
 * ----------------------------------------------------------------------------
+* The master makes no current without its clock, and .ac starts from an
+* operating point. bias_gen therefore supplies vcm only, with its phases
+* held, and the two tail pins get the master's mid-trim share at tt from
+* the master bench (33.2 uA tails).
 vdd      vdd     0 {vdd}
 ven      en      0 {vdd}
 ibias    0       ibias 10u
 ribias   ibias   0 10meg
-ictl     ictl    0 5u
-xbias    vdd 0 ibias en enb ictl vcm it1 it2 it3 it4 it5 it6 it7 ibdet ibloop bias_gen
+vphi1    phi1    0 {vdd}
+vphi2    phi2    0 0
+vvsc     vsc     0 {0.148*vdd}
+xbias    vdd 0 ibias en enb phi1 phi2 vsc it1 it2 it3 it4 it5 it6 it7
++        itrim isum vcm ibdet ibloop bias_gen
+iit2     vdd     it2 2.37u
+iit3     vdd     it3 2.37u
+ritrim   itrim   isum 1k
 rit1     it1     0 100k
 rit4     it4     0 100k
 rit5     it5     0 100k

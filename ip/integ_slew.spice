@@ -7,9 +7,12 @@
 * ----------------------------------------------------------------------------
 *  Tail mirror
 * ----------------------------------------------------------------------------
-XMD0  itail itail vss  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58  ps=2.58    $ 2 uA reference from the loop
-XMT   tail  itail vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ x4, 8 uA slews C1 to 60 mVpp
-XMTC  ctail itail vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58  ps=4.58    $ x2, 4 uA for the CMFB pair
+* Every mirror here is built from fingers of its diode's width. Plain width
+* ratios fall into other width bins of the kit's model and put the output
+* common mode 40 mV low.
+XMD0  itail itail vss  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58  ps=2.58    $ reference from the switched current
+XMT   tail  itail vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ x4 in 1 um fingers like the diode
+XMTC  ctail itail vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ x2 for the CMFB pair
 
 * ----------------------------------------------------------------------------
 *  Switching pair
@@ -22,8 +25,8 @@ XM2   outp  inn   tail vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd
 * ----------------------------------------------------------------------------
 *  Loads and common-mode feedback
 * ----------------------------------------------------------------------------
-XML1  outn  vload vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ 2x the CMFB diode, 4 uA each
-XML2  outp  vload vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XML1  outn  vload vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2x the CMFB diode in its own finger width
+XML2  outp  vload vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMLD  vload vload vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58  ps=4.58    $ 2 uA at balance
 XMCA  vdum  cmout ctail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ sense side, rising cmout cuts the loads
 XMLA  vdum  vdum  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58  ps=4.58    $ matches the drain of XMCB, no offset

@@ -17,9 +17,9 @@
 * ----------------------------------------------------------------------------
 *  Input, bias and sequencer
 * ----------------------------------------------------------------------------
-xbuf    vdd vss sq_in en sqp sqn clk                                     sq_buf
-xbias   vdd vss ibias en enb ictl vcm it1 it2 it3 it4 it5 it6 it7
-+       ibdet ibloop                                                     bias_gen
+xbuf    vdd vss sq_in en sqp sqn clk phi1 phi2                           sq_buf
+xbias   vdd vss ibias en enb phi1 phi2 vsc it1 it2 it3 it4 it5 it6 it7
++       itrim isum vcm ibdet ibloop                                      bias_gen
 xseq    vdd vss clk en pre_d hold_d valid_d                              liftone_seq
 
 * Kit inverters buffer the sequencer outputs onto the switch gates.
@@ -44,9 +44,9 @@ x7      vdd vss o6p o6n cm6     outp outn   it7 vcm pre preb enb         integ_o
 * ----------------------------------------------------------------------------
 *  Amplitude loop
 * ----------------------------------------------------------------------------
-xladder vdd vss en refp refn refcm                                       ref_ladder
+xladder vdd vss en refp refn refcm vsc                                   ref_ladder
 xdet    vdd vss outp outn refp refn refcm ibdet vsig vref pre preb       rms_det
-xloop   vdd vss vsig vref ictl ibloop pre preb hold holdb enb            loop_amp
+xloop   vdd vss vsig vref itrim isum ibloop pre preb hold holdb enb      loop_amp
 
 * ----------------------------------------------------------------------------
 *  Wire loads

@@ -2,7 +2,7 @@
 *  ref_ladder.spice      resistor ladder for the amplitude reference
 * ============================================================================
 
-.subckt ref_ladder vdd vss en refp refn refcm
+.subckt ref_ladder vdd vss en refp refn refcm vsc
 
 * ----------------------------------------------------------------------------
 *  String, 180 kOhm from vdd, 10 uA
@@ -13,15 +13,16 @@
 * from the detector run at tt for a 200 mVpp lock.
 XRtop1   vdd    top    vss sky130_fd_pr__res_high_po w=0.35 l=32.63   $ 33.4 kOhm
 XRtop2   top    refp   vss sky130_fd_pr__res_high_po w=0.35 l=32.63   $ 33.4 kOhm
-XRp      refp   refcm  vss sky130_fd_pr__res_high_po w=0.35 l=2.382   $ 3.33 kOhm, heads included
-XRn      refcm  refn   vss sky130_fd_pr__res_high_po w=0.35 l=2.382   $ 3.33 kOhm
+XRp      refp   refcm  vss sky130_fd_pr__res_high_po w=2    l=19.8    $ 3.33 kOhm, 2 um wide for matching
+XRn      refcm  refn   vss sky130_fd_pr__res_high_po w=2    l=19.8    $ 3.33 kOhm
 XRbot1   refn   bottom vss sky130_fd_pr__res_high_po w=0.35 l=52.46   $ 53.2 kOhm
-XRbot2   bottom foot   vss sky130_fd_pr__res_high_po w=0.35 l=52.46   $ 53.2 kOhm
+XRbot2   bottom vsc    vss sky130_fd_pr__res_high_po w=0.35 l=25.98   $ 26.6 kOhm
+XRbot3   vsc    foot   vss sky130_fd_pr__res_high_po w=0.35 l=25.98   $ 26.6 kOhm, vsc at 0.148 vdd
 
 * ----------------------------------------------------------------------------
 *  Enable switch
 * ----------------------------------------------------------------------------
-XMen     foot   en     vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 150 Ohm on, 0.1 % of the string
+XMen     foot   en     vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ about 75 Ohm on, 0.3 % of the vsc tap
 
 * ----------------------------------------------------------------------------
 *  Wire loads
@@ -29,6 +30,7 @@ XMen     foot   en     vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 Cw_refp   refp   vss 3f
 Cw_refn   refn   vss 3f
 Cw_refcm  refcm  vss 3f
+Cw_vsc    vsc    vss 3f
 Cw_top    top    vss 1f
 Cw_bottom bottom vss 1f
 Cw_foot   foot   vss 1f
