@@ -20,12 +20,12 @@ istepn xdut.refn 0         pwl(0 0 6u 0 6.01u 0.5u)
 * ----------------------------------------------------------------------------
 *  Run
 * ----------------------------------------------------------------------------
-.save v(xdut.xloop.vctl)
+.save v(xdut.xloop.out)
 .tran 1n 10u 0 1n
 
 .control
 set num_threads=1
-set control_node = xdut.xloop.vctl
+set control_node = xdut.xloop.out
 set step_time = 6e-6
 set record_end = 10e-6
 set grid_step = 1e-9

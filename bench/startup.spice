@@ -9,14 +9,15 @@ liftone startup bench
 * ----------------------------------------------------------------------------
 *  Two enables, control node clamped until hold falls
 * ----------------------------------------------------------------------------
-* The clamp overrides the replica preset, which ends with pre before hold
-* falls, so the loop starts from the rail itself. The first enable starts
-* from vss, the second from vdd. The Icarus image cannot be restarted, so
-* both run in one transient, with en low between them to reset the logic.
+* The clamp holds the integrator output, which the replica preset would
+* otherwise leave at x = 0.5, so the loop starts from the rail itself. The
+* first enable starts from vss, the second from vdd. The Icarus image cannot
+* be restarted, so both run in one transient, with en low between them to
+* reset the logic.
 .include bench/harness.spice
 ven    en    0 pwl(0 0 0.2u 0 0.21u {vdd} 9u {vdd} 9.01u 0 9.5u 0 9.51u {vdd})
 vrail  rail  0 pwl(0 0 9.2u 0 9.21u {vdd})
-srail  xdut.xloop.vctl rail xdut.hold 0 railclamp
+srail  xdut.xloop.out rail xdut.hold 0 railclamp
 .model railclamp sw(vt={vdd/2} vh=0.05 ron=10 roff=1e12)
 
 * ----------------------------------------------------------------------------

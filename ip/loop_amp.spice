@@ -1,128 +1,126 @@
 * ============================================================================
-*  loop_amp.spice      amplitude loop integrator and control current
+*  loop_amp.spice      amplitude loop integrator and trim steering
 * ============================================================================
 
-.subckt loop_amp vdd vss inp inn ictl ibn pre preb hold holdb enb
+.subckt loop_amp vdd vss inp inn itrim isum ibn pre preb hold holdb enb
 
 * ----------------------------------------------------------------------------
 *  Bias from ibn
 * ----------------------------------------------------------------------------
-XMbn     ibn     ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=4   l=8  nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74   $ 2 uA, 1 um fingers like every nfet mirror
-XMbp     vbp     ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=4   l=8  nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74   $ 2 uA, slews the pfet gates in 0.15 us
-XMpd     vbp     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=8   l=2  nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ 2 uA, 2 um fingers like every pfet mirror
-XMcn     vcn     vcn     vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=4  ad=0.15 as=0.15 pd=1.58  ps=1.58    $ cascode gate, folding nodes near 0.3 V
-XMcnp    vcn     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=2  ad=0.58 as=0.58 pd=4.58  ps=4.58    $ 0.5 uA
-* The folding sinks have a diode of their own, so their 20 um gates do not
-* slow the start of ibn, which sets the preset replica while pre is high.
-XMsinkp  vsink   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=8   l=2  nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ 2 uA from the bias pfet
-XMsinkd  vsink   vsink   vss     vss  sky130_fd_pr__nfet_01v8 w=4   l=20 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74   $ 2 uA, twice each sink
+XMbn     ibn     ibn     vss     vss     sky130_fd_pr__nfet_01v8 w=8   l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2 uA, Vov near 0.06 so the assist sink works at 0.15 V
+XMbp     vbp     ibn     vss     vss     sky130_fd_pr__nfet_01v8 w=8   l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2 uA
+XMpd     vbp     vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=8   l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2 uA, 1 uA per 4 um of pfet width
+XMvcnp   vcn     vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=2   l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 0.5 uA
+XMvcnd   vcn     vcn     vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=20  ad=0.15 as=0.15 pd=1.58  ps=1.58   $ Vov near 0.38, loads keep 0.4 V
 
 * ----------------------------------------------------------------------------
-*  Folded-cascode transconductor
+*  Telescopic op-amp
 * ----------------------------------------------------------------------------
-* A telescopic stage with pfet inputs tops out near Vin + |Vtp|, about 0.9 V,
-* below the control node's 0.9 to 1.3 V. The folded cascode reaches within
-* 0.2 V of either rail, so it is used instead.
-XMtail   tail    vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=4   l=2  nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ 1 uA, gm 5.5 uA/V
-XMinn    foldl   inn     tail    vdd  sky130_fd_pr__pfet_01v8 w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58   $ 150 um2 for offset
-XMinp    foldr   inp     tail    vdd  sky130_fd_pr__pfet_01v8 w=30  l=5  ad=8.7  as=8.7  pd=60.58 ps=60.58
-XMsinkl  foldl   vsink   vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16   $ 1 uA, 20 um long for current matching
-XMsinkr  foldr   vsink   vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XMcasl   mirror  vcn     foldl   vss  sky130_fd_pr__nfet_01v8 w=2   l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58    $ 0.5 uA at balance
-XMcasr   out     vcn     foldr   vss  sky130_fd_pr__nfet_01v8 w=2   l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMloadl  mirror  mirror  vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=8  ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMloadr  out     mirror  vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=8  ad=0.58 as=0.58 pd=4.58  ps=4.58
+* inn (vref) drives the diode side and the summing node the output side, so
+* a rising vsig pulls the integrating node down. Input and cascode wells sit
+* on their own sources to save the 0.3 V of tail headroom left at ss_cold.
+* The pfet cascodes are biased from vss and sized so that their Vsg leaves
+* the inputs about 0.2 V at ss_cold.
+XMtail   tail    vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=32  l=2   ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 4 uA, wide for 0.15 V at ss_cold
+XMinl    drainl  inn     tail    tail    sky130_fd_pr__pfet_01v8 w=300 l=4   ad=87   as=87   pd=600.6 ps=600.6  $ 1200 um2, 0.24 mV for the pair
+XMinr    drainr  sum     tail    tail    sky130_fd_pr__pfet_01v8 w=300 l=4   ad=87   as=87   pd=600.6 ps=600.6
+XMcpl    diode   vss     drainl  drainl  sky130_fd_pr__pfet_01v8 w=4   l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMcpr    out     vss     drainr  drainr  sky130_fd_pr__pfet_01v8 w=4   l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMcnl    diode   vcn     sourcel vss     sky130_fd_pr__nfet_01v8 w=4   l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMcnr    out     vcn     sourcer vss     sky130_fd_pr__nfet_01v8 w=4   l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMldl    sourcel diode   vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=20  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ Vov near 0.3, 0.1 mV at the input
+XMldr    sourcer diode   vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=20  ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * ----------------------------------------------------------------------------
-*  Integrating capacitor and hold steering
+*  Integrator, preset and hold
 * ----------------------------------------------------------------------------
-* While hold is high the transconductor output is parked on the replica node,
-* which sits at the preset, so no charge is shared with vctl when hold falls.
-XCint    vctl    vss     sky130_fd_pr__cap_mim_m3_1 w=19 l=19                                                $ 0.73 pF, crossover 200 kHz at tt
-* The bootsw bottom-plate side (pin a) faces the low-impedance node, so its
-* turn-on and turn-off charge never lands on vctl.
-Xrun     out     vctl    holdb hold vdd vss bootsw
-Xpark    replica out     hold holdb vdd vss bootsw
-Xpreset  replica vctl    pre   preb vdd vss bootsw
+* Active RC, so the integrator constant is R Cint and not the op-amp's gm,
+* which in weak inversion would add a third 1/T factor to the loop gain.
+XRint1   inp     rmid    vss     sky130_fd_pr__res_high_po w=0.35 l=42.4                              $ 2 x 43 kOhm
+XRint2   rmid    rin     vss     sky130_fd_pr__res_high_po w=0.35 l=42.4
+XCint    sum     out     sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                   $ 1 pF, crossover 175 kHz at tt
+XMrun    rin     holdb   sum     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* While pre is high the summing node is tied to vref, so the op-amp sees no
+* input and does not fight the preset switch on its output. While hold is
+* high the resistor is open and the charge on Cint holds the output.
+XMzero   inn     pre     sum     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+Xpreset  replica out     pre     preb    vdd     vss     bootsw
 
 * ----------------------------------------------------------------------------
-*  Control current and replica
+*  Follower and replica
 * ----------------------------------------------------------------------------
-XMfollow ictl    vctl    source  vss  sky130_fd_pr__nfet_01v8 w=10  l=1  ad=2.9  as=2.9  pd=20.58 ps=20.58   $ Vdsat 0.1 V, ictl pin down to 0.65 V
-XRfollow source  vss     vss     sky130_fd_pr__res_high_po w=0.35 l=49.28                                    $ 50 kOhm, 0.25 V at 5 uA
-XMrepsrc replica vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=18  l=2  nf=9  ad=2.9 as=2.9  pd=22.9 ps=22.9   $ 4.5 uA, the ictl of lock at tt
-XMrep    replica replica repsrc  vss  sky130_fd_pr__nfet_01v8 w=10  l=1  ad=2.9  as=2.9  pd=20.58 ps=20.58
-XRrep    repsrc  vss     vss     sky130_fd_pr__res_high_po w=0.35 l=49.28
+* x is 0.5 when out equals the replica gate, at every corner, up to the
+* follower pair's mismatch.
+XMfollow vdd     out     follow  vss     sky130_fd_pr__nfet_01v8 w=10  l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ 1 uA at lock
+XRfollow1 follow fmid    vss     sky130_fd_pr__res_high_po w=0.35 l=99.5                              $ 100 kOhm
+XRfollow2 fmid   vss     vss     sky130_fd_pr__res_high_po w=0.35 l=99.5
+XMrepsrc replica vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=4   l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 1 uA
+XMrep    replica replica repout  vss     sky130_fd_pr__nfet_01v8 w=10  l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+XRrep1   repout  low     vss     sky130_fd_pr__res_high_po w=0.35 l=99.5                              $ 0.2 V at the steering gates
+XRrep2   low     vss     vss     sky130_fd_pr__res_high_po w=0.35 l=99.5
+
+* ----------------------------------------------------------------------------
+*  Trim steering
+* ----------------------------------------------------------------------------
+* itrim sits one Vsg (1.15 V at ss_cold) above the 0.2 V gates, under the
+* 1.41 V that its source mirror needs there.
+XMdump   vss     follow  itrim   itrim   sky130_fd_pr__pfet_01v8 w=40  l=1   ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMsteer  isum    repout  itrim   itrim   sky130_fd_pr__pfet_01v8 w=40  l=1   ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ----------------------------------------------------------------------------
 *  Large-signal assist
 * ----------------------------------------------------------------------------
-* The assist watches the control current itself, not the detected amplitude.
-* The amplitude goes as ictl^4 or steeper and reaches the detector 0.2 to
-* 0.5 us late, so an assist driven by the detector overshoots and relaxes.
-* Two half-size copies of the follower compare ictl with 0.6 and 1.4 of the
-* replica's current and clamp the control node into that window at once.
-* The lower edge stays at 0.6 because lock sits as low as 0.72 of the
-* replica's current at ss_cold.
-XMsenlo  lowsense vctl   senlo   vss  sky130_fd_pr__nfet_01v8 w=5   l=1  ad=1.45 as=1.45 pd=10.58 ps=10.58   $ half of the follower
-XRsenlo1 senlo   senlom  vss     sky130_fd_pr__res_high_po w=0.35 l=49.28                                    $ 100 kOhm, twice the follower's
-XRsenlo2 senlom  vss     vss     sky130_fd_pr__res_high_po w=0.35 l=49.28
-XMreflo  lowsense vbp    vdd     vdd  sky130_fd_pr__pfet_01v8 w=6   l=2  nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ 1.5 uA, 0.6 of nominal
-XMsenhi  highsense vctl  senhi   vss  sky130_fd_pr__nfet_01v8 w=5   l=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRsenhi1 senhi   senhim  vss     sky130_fd_pr__res_high_po w=0.35 l=49.28
-XRsenhi2 senhim  vss     vss     sky130_fd_pr__res_high_po w=0.35 l=49.28
-XMrefhi  highsense vbp   vdd     vdd  sky130_fd_pr__pfet_01v8 w=14  l=2  nf=4 ad=2.03 as=3.05 pd=15.16 ps=22.74 $ 3.5 uA, 1.4 of nominal
-
-* Full-swing flags, idle switches leak nothing
-XMlowp   lowb    lowsense vdd    vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlown   lowb    ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=1   l=8  ad=0.29 as=0.29 pd=2.58  ps=2.58    $ 0.5 uA
-XMupfp   upflag  lowb    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMupfn   upflag  ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=1   l=8  ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMdnfp   dnflag  highsense vdd   vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdnfn   dnflag  ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=1   l=8  ad=0.29 as=0.29 pd=2.58  ps=2.58
-
-* Assist currents, twice the transconductor's
-XMupsw   upmir   upflag  upon    vss  sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMupgate upon    holdb   upsink  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMupsink upsink  ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=4   l=8  nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74   $ 2 uA, 2.7 V/us on Cint
-XMupdio  upmir   upmir   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4   l=1  ad=1.16 as=1.16 pd=8.58  ps=8.58    $ small gate, stops within 10 ns
-XMupout  vctl    upmir   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4   l=1  ad=1.16 as=1.16 pd=8.58  ps=8.58
-* The mirror gate is pulled to vdd as the flag falls, so the up current ends
-* at once instead of decaying through the diode.
-XMupstop upmir   upflag  vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMdnsw   vctl    dnflag  dnon    vss  sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdngate dnon    holdb   dnsink  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdnsink dnsink  ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=4   l=8  nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74   $ 2 uA
+* Below the steering window the error cannot exceed the detector's full
+* scale, so the integrator alone would take over 10 us to climb from vss.
+* A comparator on the follower against a tap 0.1 V below the replica pulls
+* 1 uA from the summing node until the follower reaches the tap (x near
+* 0.05). It watches the control itself, not the delayed amplitude.
+XMsentail sentail vbp    vdd     vdd     sky130_fd_pr__pfet_01v8 w=2   l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 0.5 uA
+XMsensef sensed  follow  sentail sentail sky130_fd_pr__pfet_01v8 w=4   l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMsenser vss     low     sentail sentail sky130_fd_pr__pfet_01v8 w=4   l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMsensed sensed  sensed  vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMsensem flagb   sensed  vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMsenseup flagb  vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=2   ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 0.25 uA, half the tail
+* Sink mirror fed from a switched pfet source, never from ibn itself, so a
+* comparator caught between states cannot pull down the bias of the block.
+XMassrc  assrc   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=4   l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 1 uA
+XMasflag ashold  flagb   assrc   vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMashold assist  hold    ashold  vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMasdio  assist  assist  vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMassist sum     assist  vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 1 uA, 1 V/us on out
+XMofff   assist  flagb   vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMoffh   assist  hold    vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ----------------------------------------------------------------------------
 *  Power-down
 * ----------------------------------------------------------------------------
-XMeninvp enable  enb     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMeninvn enable  enb     vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMoffbn  ibn     enb     vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMoffbp  vbp     enable  vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMoffup  upmir   enable  vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMoffctl vctl    enb     vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMeninvp enable  enb     vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMeninvn enable  enb     vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMoffbn  ibn     enb     vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMoffbp  vbp     enable  vdd     vdd     sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMoffout out     enb     vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMoffag  assist  enb     vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ----------------------------------------------------------------------------
 *  Wire loads
 * ----------------------------------------------------------------------------
-Cw_vctl    vctl    vss 3f
-Cw_out     out     vss 2f
+Cw_sum     sum     vss 3f
+Cw_out     out     vss 3f
+Cw_rin     rin     vss 1f
 Cw_replica replica vss 2f
-Cw_tail    tail    vss 2f
-Cw_foldl   foldl   vss 1f
-Cw_foldr   foldr   vss 1f
-Cw_mirror  mirror  vss 1f
+Cw_repout  repout  vss 2f
+Cw_low     low     vss 1f
+Cw_follow  follow  vss 2f
+Cw_tail    tail    vss 3f
+Cw_drainl  drainl  vss 2f
+Cw_drainr  drainr  vss 2f
+Cw_diode   diode   vss 1f
 Cw_vbp     vbp     vss 2f
-Cw_vsink   vsink   vss 1f
 Cw_vcn     vcn     vss 1f
-Cw_source  source  vss 1f
-Cw_lowsense  lowsense  vss 1f
-Cw_highsense highsense vss 1f
-Cw_lowb    lowb    vss 1f
-Cw_upflag  upflag  vss 1f
-Cw_dnflag  dnflag  vss 1f
-Cw_upmir   upmir   vss 1f
+Cw_itrim   itrim   vss 3f
+Cw_flagb   flagb   vss 1f
+Cw_assrc   assrc   vss 1f
+Cw_ashold  ashold  vss 1f
+Cw_assist  assist  vss 1f
 
 .ends loop_amp

@@ -7,11 +7,11 @@
 * ----------------------------------------------------------------------------
 *  Input coupling
 * ----------------------------------------------------------------------------
-XCcp    sigp    gatep   sky130_fd_pr__cap_mim_m3_1 w=30 l=30                   $ 1.8 pF, 14x the gate node
-XCcn    sign    gaten   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* Gate bias kept low in value so that the signal pair's common mode follows
-* refcm within 0.1 us, as the reference pair's does at once.
-XRbp    gatep   refcm   vss sky130_fd_pr__res_high_po w=0.35 l=49.28           $ 50 kOhm, corner 1.7 MHz
+* The 400 um2 gates hold about 1 pF in moderate inversion, so each coupling
+* capacitor is made five times that to pass 0.85 of the tone.
+XCcp    sigp    gatep   sky130_fd_pr__cap_mim_m3_1 w=63 l=63                   $ 8 pF
+XCcn    sign    gaten   sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+XRbp    gatep   refcm   vss sky130_fd_pr__res_high_po w=0.35 l=49.28           $ 50 kOhm, corner 0.5 MHz
 XRbn    gaten   refcm   vss sky130_fd_pr__res_high_po w=0.35 l=49.28
 Xprep   gatep   refcm   pre preb vdd vss bootsw
 Xpren   gaten   refcm   pre preb vdd vss bootsw
@@ -19,40 +19,42 @@ Xpren   gaten   refcm   pre preb vdd vss bootsw
 * ----------------------------------------------------------------------------
 *  Signal and reference pairs
 * ----------------------------------------------------------------------------
-* Each device runs at 1 uA near threshold (Vov about 0). A 100 mV peak tone
-* lifts the common source by about 10 mV at tt.
-XMsp    vdd     gatep   vsig    vss sky130_fd_pr__nfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 25 um2, 1 mV sigma between pairs
-XMsn    vdd     gaten   vsig    vss sky130_fd_pr__nfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMrp    vdd     refp    vref    vss sky130_fd_pr__nfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMrn    vdd     refn    vref    vss sky130_fd_pr__nfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Each device runs at 1 uA near threshold, where the voff term counts in
+* full (7.8 mV um in all), so 400 um2 gives 0.39 mV between vsig and vref.
+XMsp    vdd     gatep   vsig    vss sky130_fd_pr__nfet_01v8 w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ 400 um2
+XMsn    vdd     gaten   vsig    vss sky130_fd_pr__nfet_01v8 w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMrp    vdd     refp    vref    vss sky130_fd_pr__nfet_01v8 w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMrn    vdd     refn    vref    vss sky130_fd_pr__nfet_01v8 w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * ----------------------------------------------------------------------------
 *  Tails from ibn
 * ----------------------------------------------------------------------------
-XMdiode ibn     ibn     vss     vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ 2 uA, Vov 0.15 for tail matching
-XMtails vsig    ibn     vss     vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMtailr vref    ibn     vss     vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* A tail mismatch dI/I moves its output by n VT dI/I. Vov is kept near
+* 0.2 V (not higher) because vsig sits at 0.25 V at ss_cold.
+XMdiode ibn     ibn     vss     vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 2 uA, 160 um2
+XMtails vsig    ibn     vss     vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 0.1 mV at the output
+XMtailr vref    ibn     vss     vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * The filter caps start near refcm and 2 uA would take over 1 us to pull them
 * down, so each tail gets 10 uA more while pre is high.
 XMbsts  boosts  pre     vss     vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbstr  boostr  pre     vss     vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbsis  vsig    ibn     boosts  vss sky130_fd_pr__nfet_01v8 w=15 l=6 ad=4.35 as=4.35 pd=30.58 ps=30.58   $ 10 uA
-XMbsir  vref    ibn     boostr  vss sky130_fd_pr__nfet_01v8 w=15 l=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMbsis  vsig    ibn     boosts  vss sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ 10 uA
+XMbsir  vref    ibn     boostr  vss sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ----------------------------------------------------------------------------
 *  Ripple filter, pole near 2 MHz with 1/(2 gm)
 * ----------------------------------------------------------------------------
-XCfs1   vsig    vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30                   $ 3.7 pF with the op-amp gates
+* vref already carries the op-amp's 1200 um2 input gate, so only vsig gets
+* a capacitor.
+XCfs1   vsig    vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30                   $ 1.8 pF
 XCfs2   vsig    vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCfr1   vref    vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCfr2   vref    vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ----------------------------------------------------------------------------
 *  Wire loads
 * ----------------------------------------------------------------------------
-Cw_gatep gatep  vss 2f
-Cw_gaten gaten  vss 2f
+Cw_gatep gatep  vss 3f
+Cw_gaten gaten  vss 3f
 Cw_vsig  vsig   vss 3f
 Cw_vref  vref   vss 3f
 Cw_ibn   ibn    vss 1f
