@@ -1,31 +1,126 @@
 * ============================================================================
-*  loop_amp.spice      fixed-middle stand-in for the loop amplifier
+*  loop_amp.spice      amplitude loop integrator and trim steering
 * ============================================================================
-* Stand-in with the loop amplifier's ports. It steers exactly half of itrim
-* into isum and leaves the amplitude unregulated, so the chain runs at the
-* middle of the trim.
 
-.subckt loop_amp vdd vss vsig vref itrim isum ibloop pre preb hold holdb enb
+.subckt loop_amp vdd vss inp inn itrim isum ibn pre preb hold holdb enb
 
 * ----------------------------------------------------------------------------
-*  Gate bias, a tenth of vdd
+*  Bias from ibn
 * ----------------------------------------------------------------------------
-* The pair's common source then sits near 1.2 V, inside the trim interface.
-XMen     head    enb     vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRtop    head    vmid    vss  sky130_fd_pr__res_high_po w=0.35 l=540   $ 500 kOhm, 3.3 uA
-XRbot    vmid    vss     vss  sky130_fd_pr__res_high_po w=0.35 l=60    $ 55 kOhm
+XMbn     ibn     ibn     vss     vss     sky130_fd_pr__nfet_01v8 w=8   l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2 uA, Vov near 0.06 so the assist sink works at 0.15 V
+XMbp     vbp     ibn     vss     vss     sky130_fd_pr__nfet_01v8 w=8   l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2 uA
+XMpd     vbp     vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=8   l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2 uA, 1 uA per 4 um of pfet width
+XMvcnp   vcn     vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=2   l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 0.5 uA
+XMvcnd   vcn     vcn     vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=20  ad=0.15 as=0.15 pd=1.58  ps=1.58   $ Vov near 0.38, loads keep 0.4 V
 
 * ----------------------------------------------------------------------------
-*  Steering pair
+*  Telescopic op-amp
 * ----------------------------------------------------------------------------
-XMkeep   isum    vmid    itrim vdd  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMdump   vss     vmid    itrim vdd  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* inn (vref) drives the diode side and the summing node the output side, so
+* a rising vsig pulls the integrating node down. Input and cascode wells sit
+* on their own sources to save the 0.3 V of tail headroom left at ss_cold.
+* The pfet cascodes are biased from vss and sized so that their Vsg leaves
+* the inputs about 0.2 V at ss_cold.
+XMtail   tail    vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=32  l=2   ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 4 uA, wide for 0.15 V at ss_cold
+XMinl    drainl  inn     tail    tail    sky130_fd_pr__pfet_01v8 w=300 l=4   ad=87   as=87   pd=600.6 ps=600.6  $ 1200 um2, 0.24 mV for the pair
+XMinr    drainr  sum     tail    tail    sky130_fd_pr__pfet_01v8 w=300 l=4   ad=87   as=87   pd=600.6 ps=600.6
+XMcpl    diode   vss     drainl  drainl  sky130_fd_pr__pfet_01v8 w=4   l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMcpr    out     vss     drainr  drainr  sky130_fd_pr__pfet_01v8 w=4   l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMcnl    diode   vcn     sourcel vss     sky130_fd_pr__nfet_01v8 w=4   l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMcnr    out     vcn     sourcer vss     sky130_fd_pr__nfet_01v8 w=4   l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMldl    sourcel diode   vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=20  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ Vov near 0.3, 0.1 mV at the input
+XMldr    sourcer diode   vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=20  ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* ----------------------------------------------------------------------------
+*  Integrator, preset and hold
+* ----------------------------------------------------------------------------
+* Active RC, so the integrator constant is R Cint and not the op-amp's gm,
+* which in weak inversion would add a third 1/T factor to the loop gain.
+XRint1   inp     rmid    vss     sky130_fd_pr__res_high_po w=0.35 l=42.4                              $ 2 x 43 kOhm
+XRint2   rmid    rin     vss     sky130_fd_pr__res_high_po w=0.35 l=42.4
+XCint    sum     out     sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                   $ 1 pF, crossover 175 kHz at tt
+XMrun    rin     holdb   sum     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* While pre is high the summing node is tied to vref, so the op-amp sees no
+* input and does not fight the preset switch on its output. While hold is
+* high the resistor is open and the charge on Cint holds the output.
+XMzero   inn     pre     sum     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+Xpreset  replica out     pre     preb    vdd     vss     bootsw
+
+* ----------------------------------------------------------------------------
+*  Follower and replica
+* ----------------------------------------------------------------------------
+* x is 0.5 when out equals the replica gate, at every corner, up to the
+* follower pair's mismatch.
+XMfollow vdd     out     follow  vss     sky130_fd_pr__nfet_01v8 w=10  l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ 1 uA at lock
+XRfollow1 follow fmid    vss     sky130_fd_pr__res_high_po w=0.35 l=99.5                              $ 100 kOhm
+XRfollow2 fmid   vss     vss     sky130_fd_pr__res_high_po w=0.35 l=99.5
+XMrepsrc replica vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=4   l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 1 uA
+XMrep    replica replica repout  vss     sky130_fd_pr__nfet_01v8 w=10  l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+XRrep1   repout  low     vss     sky130_fd_pr__res_high_po w=0.35 l=99.5                              $ 0.2 V at the steering gates
+XRrep2   low     vss     vss     sky130_fd_pr__res_high_po w=0.35 l=99.5
+
+* ----------------------------------------------------------------------------
+*  Trim steering
+* ----------------------------------------------------------------------------
+* itrim sits one Vsg (1.15 V at ss_cold) above the 0.2 V gates, under the
+* 1.41 V that its source mirror needs there.
+XMdump   vss     follow  itrim   itrim   sky130_fd_pr__pfet_01v8 w=40  l=1   ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMsteer  isum    repout  itrim   itrim   sky130_fd_pr__pfet_01v8 w=40  l=1   ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* ----------------------------------------------------------------------------
+*  Large-signal assist
+* ----------------------------------------------------------------------------
+* Below the steering window the error cannot exceed the detector's full
+* scale, so the integrator alone would take over 10 us to climb from vss.
+* A comparator on the follower against a tap 0.1 V below the replica pulls
+* 1 uA from the summing node until the follower reaches the tap (x near
+* 0.05). It watches the control itself, not the delayed amplitude.
+XMsentail sentail vbp    vdd     vdd     sky130_fd_pr__pfet_01v8 w=2   l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 0.5 uA
+XMsensef sensed  follow  sentail sentail sky130_fd_pr__pfet_01v8 w=4   l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMsenser vss     low     sentail sentail sky130_fd_pr__pfet_01v8 w=4   l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMsensed sensed  sensed  vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMsensem flagb   sensed  vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMsenseup flagb  vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=2   ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 0.25 uA, half the tail
+* Sink mirror fed from a switched pfet source, never from ibn itself, so a
+* comparator caught between states cannot pull down the bias of the block.
+XMassrc  assrc   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=4   l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 1 uA
+XMasflag ashold  flagb   assrc   vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMashold assist  hold    ashold  vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMasdio  assist  assist  vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMassist sum     assist  vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 1 uA, 1 V/us on out
+XMofff   assist  flagb   vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMoffh   assist  hold    vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* ----------------------------------------------------------------------------
+*  Power-down
+* ----------------------------------------------------------------------------
+XMeninvp enable  enb     vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMeninvn enable  enb     vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMoffbn  ibn     enb     vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMoffbp  vbp     enable  vdd     vdd     sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMoffout out     enb     vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMoffag  assist  enb     vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ----------------------------------------------------------------------------
 *  Wire loads
 * ----------------------------------------------------------------------------
-Cw_vmid  vmid    vss 2f
-Cw_head  head    vss 1f
-Cw_itrim itrim   vss 3f
+Cw_sum     sum     vss 3f
+Cw_out     out     vss 3f
+Cw_rin     rin     vss 1f
+Cw_replica replica vss 2f
+Cw_repout  repout  vss 2f
+Cw_low     low     vss 1f
+Cw_follow  follow  vss 2f
+Cw_tail    tail    vss 3f
+Cw_drainl  drainl  vss 2f
+Cw_drainr  drainr  vss 2f
+Cw_diode   diode   vss 1f
+Cw_vbp     vbp     vss 2f
+Cw_vcn     vcn     vss 1f
+Cw_itrim   itrim   vss 3f
+Cw_flagb   flagb   vss 1f
+Cw_assrc   assrc   vss 1f
+Cw_ashold  ashold  vss 1f
+Cw_assist  assist  vss 1f
 
 .ends loop_amp
