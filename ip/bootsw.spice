@@ -33,12 +33,4 @@ XMkick      control pre     bottom  vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XMshield    gate    vdd     clamp   vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ keeps the boosted gate off the lower device
 XMpulldown  clamp   preb    vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* ----------------------------------------------------------------------------
-*  Wire loads
-* ----------------------------------------------------------------------------
-Cw_gate     gate    vss     2f
-Cw_boost    boost   vss     2f
-Cw_bottom   bottom  vss     2f
-Cw_control  control vss     1f
-
 .ends bootsw

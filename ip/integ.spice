@@ -45,17 +45,4 @@ XMcmref     cmgate  vcm     cmtail  vss     sky130_fd_pr__nfet_01v8 w=1   l=0.25
 XMcmdummy   cmdummy cmdummy vdd     vdd     sky130_fd_pr__pfet_01v8 w=4   l=0.5        ad=1.16 as=1.16 pd=8.58  ps=8.58    $ matches the pair's drain voltages
 XMcmdiode   cmgate  cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=4   l=0.5        ad=1.16 as=1.16 pd=8.58  ps=8.58    $ 2.5 uA at balance
 
-* ----------------------------------------------------------------------------
-*  Wire loads
-* ----------------------------------------------------------------------------
-Cw_gatep    gatep   vss     2f
-Cw_gaten    gaten   vss     2f
-Cw_tail     tail    vss     2f
-Cw_outp     outp    vss     4f
-Cw_outn     outn    vss     4f
-Cw_cmout    cmout   vss     2f
-Cw_cmgate   cmgate  vss     3f
-Cw_cmtail   cmtail  vss     1f
-Cw_cmdummy  cmdummy vss     1f
-
 .ends integ

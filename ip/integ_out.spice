@@ -56,17 +56,4 @@ XMcmdiode   cmgate  cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=8   l=0.5 
 XMoffp      outp    enb     vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15        ad=0.29  as=0.29  pd=2.58   ps=2.58     $ outputs at vss while disabled
 XMoffn      outn    enb     vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15        ad=0.29  as=0.29  pd=2.58   ps=2.58
 
-* ----------------------------------------------------------------------------
-*  Wire loads
-* ----------------------------------------------------------------------------
-Cw_gatep    gatep   vss     2f
-Cw_gaten    gaten   vss     2f
-Cw_tail     tail    vss     4f
-Cw_outp     outp    vss     5f
-Cw_outn     outn    vss     5f
-Cw_cmout    cmout   vss     2f
-Cw_cmgate   cmgate  vss     4f
-Cw_cmtail   cmtail  vss     1f
-Cw_cmdummy  cmdummy vss     1f
-
 .ends integ_out

@@ -1,0 +1,304 @@
+# ============================================================================
+#  bootsw.tcl      wire helpers and the bootstrapped switch cell
+# ============================================================================
+# Every cell is drawn the same way. Devices stand in rows and each device pin
+# goes straight up or down on metal2 to its net's metal3 track in a channel.
+# Capacitors sit above the rows and drop to their tracks on metal4.
+
+units microns
+
+# ----------------------------------------------------------------------------
+#  Drawing primitives
+# ----------------------------------------------------------------------------
+proc rect {layer x1 y1 x2 y2} {
+    set coords {}
+    foreach value [list [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] \
+                        [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]] {
+        lappend coords [format %.3f [expr {round($value*200.0)/200.0}]]
+    }
+    box values {*}$coords
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1   [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    rect m2   [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+
+proc via2 {x y} {
+    rect m2   [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
+    rect m3   [expr {$x-0.2}]  [expr {$y-0.2}]   [expr {$x+0.2}]  [expr {$y+0.2}]
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}]  [expr {$x+0.14}] [expr {$y+0.14}]
+}
+
+proc via3 {x y} {
+    rect m3   [expr {$x-0.2}]  [expr {$y-0.2}]  [expr {$x+0.2}]  [expr {$y+0.2}]
+    rect m4   [expr {$x-0.2}]  [expr {$y-0.2}]  [expr {$x+0.2}]  [expr {$y+0.2}]
+    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+
+# ----------------------------------------------------------------------------
+#  Channel tracks and pin hookups
+# ----------------------------------------------------------------------------
+# Tracks are laid out by set_tracks and drawn by draw_tracks once every pin
+# has widened its net's span. Vertical metal2 runs are kept in a list, and two
+# that would touch stop the script, because they would short two nets.
+proc set_tracks {y0 pitch nets} {
+    global track span vertical
+    array unset track
+    array unset span
+    set vertical {}
+    foreach net $nets {
+        set track($net) $y0
+        set y0 [expr {$y0 + $pitch}]
+    }
+}
+
+proc widen {net x} {
+    global span
+    if {![info exists span($net)]} {
+        set span($net) [list $x $x]
+    }
+    lassign $span($net) low high
+    set span($net) [list [expr {min($low,$x)}] [expr {max($high,$x)}]]
+}
+
+proc hookup {net x y {pad 1}} {
+    global track vertical
+    if {![info exists track($net)]} {error "no track for net $net"}
+    set yt $track($net)
+    set low  [expr {min($y,$yt) - 0.2}]
+    set high [expr {max($y,$yt) + 0.2}]
+    foreach run $vertical {
+        lassign $run other xo lo hi
+        if {$other ne $net && abs($xo - $x) < 0.42 && $lo < $high + 0.15 && $hi > $low - 0.15} {
+            error "metal2 of $net at $x meets $other at $xo"
+        }
+    }
+    lappend vertical [list $net $x $low $high]
+    if {$pad} {via1 $x $y}
+    rect m2 [expr {$x-0.1}] $y [expr {$x+0.1}] $yt
+    via2 $x $yt
+    widen $net $x
+}
+
+# A metal4 drop from a capacitor terminal, landing on the net's track.
+proc drop {net x y} {
+    global track
+    set yt $track($net)
+    rect m4 [expr {$x-0.2}] $y [expr {$x+0.2}] $yt
+    via3 $x $yt
+    widen $net $x
+}
+
+proc draw_tracks {} {
+    global track span
+    foreach net [array names span] {
+        lassign $span($net) low high
+        rect m3 [expr {$low-0.9}] [expr {$track($net)-0.25}] \
+                [expr {$high+0.3}] [expr {$track($net)+0.25}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+#  Kit devices
+# ----------------------------------------------------------------------------
+# Each size is drawn once into its own cell by the kit's generator, which
+# works in internal units, and placed with its origin at (x, y).
+proc device {kind x y args} {
+    global top_cell bounds
+    set name [string map {. p} "[string map {sky130_fd_pr__ {}} $kind]_[join $args _]"]
+    if {![info exists bounds($name)]} {
+        load $name -silent
+        units default
+        box values 0 0 0 0
+        set params [sky130::${kind}_defaults]
+        foreach {key value} $args {dict set params $key $value}
+        sky130::${kind}_draw $params
+        units microns
+        select top cell
+        set bounds($name) [box values]
+        load $top_cell -silent
+    }
+    box values $x $y $x $y
+    getcell $name child 0 0 parent $x $y
+    lassign $bounds($name) x1 y1 x2 y2
+    return [dict create x $x y $y bounds \
+        [list [expr {$x+$x1}] [expr {$y+$y1}] [expr {$x+$x2}] [expr {$y+$y2}]]]
+}
+
+# A MOSFET with its gate bar and gate pin on the channel side: the top for
+# nfets, the bottom for pfets. Returns its pins as a dict.
+proc mos {type x y w l nf} {
+    if {$type eq "nfet"} {
+        set geometry [device sky130_fd_pr__nfet_01v8 $x $y w $w l $l nf $nf guard 0 botc 0]
+        set yd [expr {[lindex [dict get $geometry bounds] 1] + $w/2.0 + 0.13}]
+        set yg [expr {$yd + $w/2.0 + 0.275}]
+    } else {
+        set geometry [device sky130_fd_pr__pfet_01v8 $x $y w $w l $l nf $nf guard 0 topc 0]
+        set yd [expr {[lindex [dict get $geometry bounds] 3] - $w/2.0 - 0.31}]
+        set yg [expr {$yd - $w/2.0 - 0.32}]
+    }
+    set pitch [expr {$l + 0.29}]
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend columns [expr {$x + ($k - $nf/2.0)*$pitch}]
+    }
+    set xg [expr {[lindex $columns 0] - 0.65}]
+    rect m1 [expr {$xg-0.13}] [expr {$yg-0.115}] \
+            [expr {[lindex $columns end] - 0.2}] [expr {$yg+0.115}]
+    dict set geometry y $yd
+    dict set geometry columns $columns
+    dict set geometry gate [list $xg $yg]
+    dict set geometry left [expr {$xg - 0.3}]
+    dict set geometry right [expr {[lindex $columns end] + 0.3}]
+    return $geometry
+}
+
+# Gate, then one net for each source or drain column from left to right.
+proc wire {geometry gate nets} {
+    lassign [dict get $geometry gate] xg yg
+    hookup $gate $xg $yg
+    set y [dict get $geometry y]
+    foreach x [dict get $geometry columns] net $nets {
+        hookup $net $x $y
+    }
+}
+
+# Alternating source and drain nets over every column.
+proc alternate {geometry even odd} {
+    set nets {}
+    set k 0
+    foreach x [dict get $geometry columns] {
+        lappend nets [expr {$k % 2 ? $odd : $even}]
+        incr k
+    }
+    return $nets
+}
+
+# res_high_po standing upright, pins near both ends. The lower pin steps
+# aside on metal1 so that its metal2 clears the upper pin.
+proc resistor {x y l net_top net_bottom} {
+    set geometry [device sky130_fd_pr__res_high_po_0p35 $x $y w 0.35 l $l guard 0]
+    lassign [dict get $geometry bounds] x1 y1 x2 y2
+    hookup $net_top $x [expr {$y2 - 1.08}]
+    set yb [expr {$y1 + 1.08}]
+    rect m1 [expr {$x-0.125}] [expr {$yb-0.16}] [expr {$x+0.8}] [expr {$yb+0.16}]
+    hookup $net_bottom [expr {$x+0.7}] $yb
+}
+
+# MIM capacitor with its lower edge at y, both terminals dropped to tracks.
+# Returns the x of the top plate drop, for a port label there.
+proc capacitor {x y size net_top net_bottom} {
+    set geometry [device sky130_fd_pr__cap_mim_m3_1 $x [expr {$y + $size/2.0 + 0.4}] \
+                      w $size l $size]
+    lassign [dict get $geometry bounds] x1 y1 x2 y2
+    set top_x [expr {$x1 + 1.5}]
+    drop $net_top $top_x [expr {$y1 + 0.8}]
+    drop $net_bottom [expr {$x2 - 0.26}] [expr {$y1 + 0.3}]
+    return $top_x
+}
+
+# ----------------------------------------------------------------------------
+#  Substrate and well taps
+# ----------------------------------------------------------------------------
+proc ptap {net x1 x2 y {side left}} {
+    rect psd  $x1 [expr {$y-0.3}] $x2 [expr {$y+0.3}]
+    rect psc  [expr {$x1+0.2}] [expr {$y-0.085}] [expr {$x2-0.2}] [expr {$y+0.085}]
+    rect li   $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}]
+    rect mcon [expr {$x1+0.2}] [expr {$y-0.085}] [expr {$x2-0.2}] [expr {$y+0.085}]
+    rect m1   $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]
+    hookup $net [expr {$side eq "left" ? $x1+0.3 : $x2-0.3}] $y
+}
+
+proc ntap {net x1 x2 y {side left}} {
+    rect nsd  $x1 [expr {$y-0.3}] $x2 [expr {$y+0.3}]
+    rect nsc  [expr {$x1+0.2}] [expr {$y-0.085}] [expr {$x2-0.2}] [expr {$y+0.085}]
+    rect li   $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}]
+    rect mcon [expr {$x1+0.2}] [expr {$y-0.085}] [expr {$x2-0.2}] [expr {$y+0.085}]
+    rect m1   $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]
+    hookup $net [expr {$side eq "left" ? $x1+0.3 : $x2-0.3}] $y
+}
+
+# ----------------------------------------------------------------------------
+#  Port labels
+# ----------------------------------------------------------------------------
+proc port {name layer x y} {
+    box values $x $y $x $y
+    label $name c $layer
+}
+
+# ----------------------------------------------------------------------------
+#  Bootstrapped switch
+# ----------------------------------------------------------------------------
+# nfets below the channel, pfets above it in two wells (vdd and the boosted
+# node), the boost capacitor on top. The six ports leave the channel on
+# metal2 at the right and end on the cell's upper edge, where the parent
+# picks them up. Returns the ports as net and x pairs, and the upper edge.
+proc bootsw {} {
+    global top_cell
+    set saved $top_cell
+    set top_cell bootsw
+    load bootsw -silent
+
+    # Sizes
+    set l_short 0.15
+    set w_main  1
+    set w_small 0.5
+    set l_pfet  0.5
+    set w_pass  1
+
+    # Channel
+    set_tracks 1.0 0.9 {vss a b gate bottom control clamp preb pre vdd boost}
+
+    # nfet row
+    set x 0.8
+    foreach {w gate nets} [list \
+            $w_main  gate    {a b} \
+            $w_small gate    {bottom a} \
+            $w_small preb    {bottom vss} \
+            $w_small pre     {control bottom} \
+            $w_small gate    {control bottom} \
+            $w_small vdd     {gate clamp} \
+            $w_small preb    {clamp vss}] {
+        set device [mos nfet $x [expr {-$w/2.0 - 0.7}] $w $l_short 1]
+        wire $device $gate $nets
+        set x [expr {[dict get $device right] + 1.2}]
+    }
+    set row_right $x
+    ptap vss -1.2 $row_right -2.6
+
+    # pfet row left of the nfets, vdd well then boost well
+    set y_pfet [expr {$::track(boost) + 1.6}]
+    set release [mos pfet -12.0 [expr {$y_pfet + $w_small/2.0}] $w_small $l_pfet 1]
+    wire $release pre {control vdd}
+    ntap vdd -13.4 -10.6 [expr {$y_pfet + 1.8}] right
+    rect nwell -13.6 [expr {$y_pfet - 1.0}] -10.3 [expr {$y_pfet + 2.3}]
+
+    set charge [mos pfet -5.8 [expr {$y_pfet + $w_small/2.0}] $w_small $l_pfet 1]
+    wire $charge gate {boost vdd}
+    set pass [mos pfet -3.3 [expr {$y_pfet + $w_pass/2.0}] $w_pass $l_pfet 1]
+    wire $pass control {gate boost}
+    ntap boost -7.7 -2.3 [expr {$y_pfet + 2.2}]
+    rect nwell -8.0 [expr {$y_pfet - 1.0}] -2.0 [expr {$y_pfet + 2.7}]
+
+    # Boost capacitor
+    set y_cap [expr {$y_pfet + 3.2}]
+    capacitor -6.0 $y_cap 8 boost bottom
+
+    # Ports out of the right side
+    set edge [expr {$y_cap + 9.2}]
+    set x [expr {$row_right + 0.5}]
+    set ports {}
+    foreach net {a b pre preb vdd vss} {
+        hookup $net $x $edge 0
+        lappend ports $net $x
+        set x [expr {$x + 0.9}]
+    }
+
+    draw_tracks
+    set top_cell $saved
+    load $top_cell -silent
+    return [list $ports $edge]
+}

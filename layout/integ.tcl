@@ -1,0 +1,167 @@
+# ============================================================================
+#  integ.tcl      layout of the linear Gm-C integrator
+# ============================================================================
+
+# ----------------------------------------------------------------------------
+#  Sizes from ip/integ.spice (um)
+# ----------------------------------------------------------------------------
+set cap_couple      22.2
+set cap_out         27.2
+set res_couple      49.2
+set res_sense       20.1
+
+set w_diode         2
+set l_mirror        1
+set w_tail          30
+set nf_tail         15
+set w_cmtail        4
+set nf_cmtail       2
+
+set w_pair          2
+set l_pair          1
+set w_load          28
+set l_load          0.5
+set nf_load         16
+set w_cmpair        1
+set l_cmpair        0.25
+set w_cmload        4
+set l_cmload        0.5
+
+set output build/layout
+
+source [file join [file dirname [info script]] bootsw.tcl]
+set top_cell integ
+lassign [bootsw] switch_ports switch_edge
+load integ -silent
+
+# ----------------------------------------------------------------------------
+#  Channel
+# ----------------------------------------------------------------------------
+set_tracks 1.0 0.9 {vss itail tail cmtail gatep gaten cmin outp outn cmout
+                    cmdummy vcm cmgate pre preb inp inn vdd}
+
+# ----------------------------------------------------------------------------
+#  Coupling and sense resistors, mirrored about their centre
+# ----------------------------------------------------------------------------
+set x 1.0
+foreach {length upper lower} [list \
+        $res_couple gatep cmin \
+        $res_sense  outp  cmout \
+        $res_sense  outn  cmout \
+        $res_couple gaten cmin] {
+    resistor $x [expr {-$length/2.0 - 2.6}] $length $upper $lower
+    set x [expr {$x + 3.0}]
+}
+
+# ----------------------------------------------------------------------------
+#  nfets: mirror, tail, input pair, CMFB pair
+# ----------------------------------------------------------------------------
+# The input pair is four halves in ABBA order around the shared tail net.
+set x_nfet [expr {$x + 1.5}]
+set x $x_nfet
+proc nfet_next {w l nf} {
+    upvar x x
+    set half [expr {$nf * ($l + 0.29) / 2.0}]
+    set x [expr {$x + $half + 1.0}]
+    set device [mos nfet $x [expr {-$w/2.0 - 1.0}] $w $l $nf]
+    set x [expr {$x + $half + 0.5}]
+    return $device
+}
+
+set device [nfet_next $w_diode $l_mirror 1]
+wire $device itail {vss itail}
+set device [nfet_next [expr {$w_cmtail/$nf_cmtail}] $l_mirror $nf_cmtail]
+wire $device itail [alternate $device vss cmtail]
+set device [nfet_next [expr {$w_tail/$nf_tail}] $l_mirror $nf_tail]
+wire $device itail [alternate $device vss tail]
+
+foreach {gate drain} {gatep outn gaten outp gaten outp gatep outn} {
+    set device [nfet_next [expr {$w_pair/2.0}] $l_pair 1]
+    wire $device $gate [list tail $drain]
+}
+
+set device [nfet_next $w_cmpair $l_cmpair 1]
+wire $device cmout {cmtail cmdummy}
+set device [nfet_next $w_cmpair $l_cmpair 1]
+wire $device vcm {cmtail cmgate}
+
+ptap vss [expr {$x_nfet - 0.5}] [expr {$x + 0.5}] -4.5
+
+# ----------------------------------------------------------------------------
+#  Precharge switches
+# ----------------------------------------------------------------------------
+set y_switch [expr {-0.3 - $switch_edge}]
+set x [expr {$x + 15.0}]
+foreach {node} {gatep gaten} {
+    box values $x $y_switch $x $y_switch
+    getcell bootsw child 0 0 parent $x $y_switch
+    foreach {net offset} $switch_ports {
+        set wired [dict get {a cmin b cmin pre pre preb preb vdd vdd vss vss} $net]
+        if {$net eq "a"} {set wired $node}
+        hookup $wired [expr {$x + $offset}] -0.3 0
+    }
+    set x [expr {$x + 33.0}]
+}
+set x_right [expr {$x - 14.0}]
+
+# ----------------------------------------------------------------------------
+#  pfets: CMFB loads and the output loads
+# ----------------------------------------------------------------------------
+# The two loads share one gate and one source, so they are one device whose
+# drain columns alternate outp and outn in ABBA order.
+set y_pfet [expr {$track(vdd) + 1.2}]
+set x [expr {$x_nfet + 2.0}]
+set device [mos pfet $x [expr {$y_pfet + $w_cmload/2.0 + 0.5}] $w_cmload $l_cmload 1]
+wire $device cmdummy {vdd cmdummy}
+set x [expr {$x + 4.0}]
+set device [mos pfet $x [expr {$y_pfet + $w_cmload/2.0 + 0.5}] $w_cmload $l_cmload 1]
+wire $device cmgate {vdd cmgate}
+
+set w_finger [expr {2.0*$w_load/$nf_load}]
+set x [expr {$x + 4.0 + $nf_load*($l_load + 0.29)/2.0}]
+set device [mos pfet $x [expr {$y_pfet + $w_finger/2.0 + 0.5}] $w_finger $l_load $nf_load]
+set nets {}
+set k 0
+foreach column [dict get $device columns] {
+    if {$k % 2 == 0} {
+        lappend nets vdd
+    } else {
+        lappend nets [lindex {outp outn outn outp} [expr {($k/2) % 4}]]
+    }
+    incr k
+}
+wire $device cmgate $nets
+set x_load_right [dict get $device right]
+
+set y_ntap [expr {$y_pfet + $w_finger + 2.4}]
+ntap vdd [expr {$x_nfet + 2.5}] [expr {$x_load_right + 0.5}] $y_ntap right
+rect nwell [expr {$x_nfet - 0.5}] [expr {$y_pfet - 0.3}] \
+           [expr {$x_load_right + 1.0}] [expr {$y_ntap + 0.6}]
+
+# ----------------------------------------------------------------------------
+#  Capacitors, the two sides mirrored
+# ----------------------------------------------------------------------------
+set y_cap [expr {$y_ntap + 2.0}]
+set x 1.0
+foreach {size upper lower} [list \
+        $cap_out    outp vss \
+        $cap_couple inp  gatep \
+        $cap_couple inn  gaten \
+        $cap_out    outn vss] {
+    set x [expr {$x + $size/2.0 + 1.0}]
+    capacitor $x $y_cap $size $upper $lower
+    set x [expr {$x + $size/2.0 + 3.0}]
+}
+
+draw_tracks
+
+# ----------------------------------------------------------------------------
+#  Port labels and output
+# ----------------------------------------------------------------------------
+foreach net {vdd vss inp inn cmin outp outn cmout itail vcm pre preb} {
+    port $net m3 [expr {[lindex $span($net) 0] - 0.6}] $track($net)
+}
+
+file mkdir $output
+gds write $output/integ.gds
+quit -noprompt
