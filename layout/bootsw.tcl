@@ -119,6 +119,16 @@ proc device {kind x y args} {
         units microns
         select top cell
         set bounds($name) [box values]
+
+        # Magic extracts metal4 over the capm plate as coupling to the metal3
+        # plate, about 5 % of the MIM on top of the device itself. The top
+        # plate keeps its vias on a strip at its left edge only.
+        if {[string match *cap_mim* $kind]} {
+            lassign $bounds($name) x1 y1 x2 y2
+            box values [expr {$x1 + 2.6}] $y1 [expr {$x2 - 1.2}] $y2
+            erase m4
+            erase via3
+        }
         load $top_cell -silent
     }
     box values $x $y $x $y
@@ -250,17 +260,17 @@ proc bootsw {} {
     set w_pass  1
 
     # Channel
-    set_tracks 1.0 0.9 {vss a b gate bottom control clamp preb pre vdd boost}
+    set_tracks 1.0 0.9 {vss control clamp preb a b vdd pre gate boost bottom}
 
     # nfet row
     set x 0.8
     foreach {w gate nets} [list \
-            $w_main  gate    {a b} \
-            $w_small gate    {bottom a} \
-            $w_small preb    {bottom vss} \
-            $w_small pre     {control bottom} \
+            $w_small vdd     {clamp gate} \
             $w_small gate    {control bottom} \
-            $w_small vdd     {gate clamp} \
+            $w_main  gate    {b a} \
+            $w_small gate    {a bottom} \
+            $w_small pre     {control bottom} \
+            $w_small preb    {vss bottom} \
             $w_small preb    {clamp vss}] {
         set device [mos nfet $x [expr {-$w/2.0 - 0.7}] $w $l_short 1]
         wire $device $gate $nets
@@ -271,21 +281,21 @@ proc bootsw {} {
 
     # pfet row left of the nfets, vdd well then boost well
     set y_pfet [expr {$::track(boost) + 1.6}]
-    set release [mos pfet -12.0 [expr {$y_pfet + $w_small/2.0}] $w_small $l_pfet 1]
+    set release [mos pfet -9.5 [expr {$y_pfet + $w_small/2.0}] $w_small $l_pfet 1]
     wire $release pre {control vdd}
-    ntap vdd -13.4 -10.6 [expr {$y_pfet + 1.8}] right
-    rect nwell -13.6 [expr {$y_pfet - 1.0}] -10.3 [expr {$y_pfet + 2.3}]
+    ntap vdd -10.9 -8.1 [expr {$y_pfet + 1.8}] right
+    rect nwell -11.1 [expr {$y_pfet - 1.0}] -7.8 [expr {$y_pfet + 2.3}]
 
-    set charge [mos pfet -5.8 [expr {$y_pfet + $w_small/2.0}] $w_small $l_pfet 1]
+    set charge [mos pfet -4.0 [expr {$y_pfet + $w_small/2.0}] $w_small $l_pfet 1]
     wire $charge gate {boost vdd}
-    set pass [mos pfet -3.3 [expr {$y_pfet + $w_pass/2.0}] $w_pass $l_pfet 1]
+    set pass [mos pfet -1.5 [expr {$y_pfet + $w_pass/2.0}] $w_pass $l_pfet 1]
     wire $pass control {gate boost}
-    ntap boost -7.7 -2.3 [expr {$y_pfet + 2.2}]
-    rect nwell -8.0 [expr {$y_pfet - 1.0}] -2.0 [expr {$y_pfet + 2.7}]
+    ntap boost -5.9 -0.8 [expr {$y_pfet + 2.2}]
+    rect nwell -6.2 [expr {$y_pfet - 1.0}] -0.5 [expr {$y_pfet + 2.7}]
 
     # Boost capacitor
     set y_cap [expr {$y_pfet + 3.2}]
-    capacitor -6.0 $y_cap 8 boost bottom
+    capacitor -4.5 $y_cap 8 boost bottom
 
     # Ports out of the right side
     set edge [expr {$y_cap + 9.2}]
@@ -301,4 +311,19 @@ proc bootsw {} {
     set top_cell $saved
     load $top_cell -silent
     return [list $ports $edge]
+}
+
+# ----------------------------------------------------------------------------
+#  Stand-alone build
+# ----------------------------------------------------------------------------
+# The integrators set top_cell before they source this file.
+if {![info exists top_cell]} {
+    set top_cell bootsw
+    lassign [bootsw] ports edge
+    foreach {net x} $ports {
+        port $net m2 $x [expr {$edge - 0.3}]
+    }
+    file mkdir build/layout
+    gds write build/layout/bootsw.gds
+    quit -noprompt
 }

@@ -29,16 +29,18 @@ set l_cmload        0.5
 
 set output build/layout
 
-source [file join [file dirname [info script]] bootsw.tcl]
 set top_cell integ
+source [file join [file dirname [info script]] bootsw.tcl]
 lassign [bootsw] switch_ports switch_edge
 load integ -silent
 
 # ----------------------------------------------------------------------------
 #  Channel
 # ----------------------------------------------------------------------------
-set_tracks 1.0 0.9 {vss itail tail cmtail gatep gaten cmin outp outn cmout
-                    cmdummy vcm cmgate pre preb inp inn vdd}
+# Each differential net lies between quiet ones, so that no track of one side
+# couples to its twin of the other side.
+set_tracks 1.0 1.2 {vss tail itail cmtail inp gatep vcm cmin pre gaten inn preb
+                    outp cmout cmdummy outn cmgate vdd}
 
 # ----------------------------------------------------------------------------
 #  Coupling and sense resistors, mirrored about their centre

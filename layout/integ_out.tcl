@@ -1,0 +1,182 @@
+# ============================================================================
+#  integ_out.tcl      layout of the output integrator
+# ============================================================================
+
+# ----------------------------------------------------------------------------
+#  Sizes from ip/integ_out.spice (um)
+# ----------------------------------------------------------------------------
+set cap_couple      22.2
+set cap_out_p       {24.4 25.7 25.7}
+set cap_out_n       {25.7 25.7 25.7}
+set res_couple      49.2
+set res_sense       49.2
+
+set w_mirror        2
+set l_mirror        1
+set nf_diode        4
+set nf_tail         112
+set nf_cmtail       4
+set nf_bleed        4
+
+set w_pair          20
+set nf_pair         10
+set l_pair          0.5
+set w_load          68
+set l_load          0.5
+set nf_load         32
+set w_cmpair        2
+set l_cmpair        0.25
+set w_cmdummy       4
+set w_cmdiode       8
+set l_cmload        0.5
+set w_clamp         1
+set l_clamp         0.15
+
+set output build/layout
+
+set top_cell integ_out
+source [file join [file dirname [info script]] bootsw.tcl]
+lassign [bootsw] switch_ports switch_edge
+load integ_out -silent
+
+# ----------------------------------------------------------------------------
+#  Channel
+# ----------------------------------------------------------------------------
+# Each differential net lies between quiet ones, so that no track of one side
+# couples to its twin of the other side.
+set_tracks 1.0 1.2 {vss tail itail cmtail inp gatep vcm cmin pre gaten inn preb
+                    enb outp cmout cmdummy outn cmgate vdd}
+
+# ----------------------------------------------------------------------------
+#  Coupling and sense resistors, mirrored about their centre
+# ----------------------------------------------------------------------------
+set x 1.0
+foreach {length upper lower} [list \
+        $res_couple gatep cmin \
+        $res_sense  outp  cmout \
+        $res_sense  outn  cmout \
+        $res_couple gaten cmin] {
+    resistor $x [expr {-$length/2.0 - 2.6}] $length $upper $lower
+    set x [expr {$x + 3.0}]
+}
+
+# ----------------------------------------------------------------------------
+#  nfets: mirror, tail, input pair, CMFB pair, output clamps
+# ----------------------------------------------------------------------------
+# The input pair is four halves in ABBA order around the shared tail net.
+set x_nfet [expr {$x + 1.5}]
+set x $x_nfet
+proc nfet_next {w l nf} {
+    upvar x x
+    set half [expr {$nf * ($l + 0.29) / 2.0}]
+    set x [expr {$x + $half + 1.0}]
+    set device [mos nfet $x [expr {-$w/2.0 - 1.0}] $w $l $nf]
+    set x [expr {$x + $half + 0.5}]
+    return $device
+}
+
+set device [nfet_next $w_mirror $l_mirror $nf_diode]
+wire $device itail [alternate $device vss itail]
+set device [nfet_next $w_mirror $l_mirror $nf_cmtail]
+wire $device itail [alternate $device vss cmtail]
+set device [nfet_next $w_mirror $l_mirror $nf_bleed]
+wire $device itail [alternate $device vss cmgate]
+set device [nfet_next $w_mirror $l_mirror $nf_tail]
+wire $device itail [alternate $device vss tail]
+
+set w_finger [expr {$w_pair/$nf_pair}]
+foreach {gate drain} {gatep outn gaten outp gaten outp gatep outn} {
+    set device [nfet_next $w_finger $l_pair [expr {$nf_pair/2}]]
+    wire $device $gate [alternate $device tail $drain]
+}
+
+set device [nfet_next $w_cmpair $l_cmpair 1]
+wire $device cmout {cmtail cmdummy}
+set device [nfet_next $w_cmpair $l_cmpair 1]
+wire $device vcm {cmtail cmgate}
+
+set device [nfet_next $w_clamp $l_clamp 1]
+wire $device enb {vss outp}
+set device [nfet_next $w_clamp $l_clamp 1]
+wire $device enb {vss outn}
+
+ptap vss [expr {$x_nfet - 0.5}] [expr {$x + 0.5}] -4.5
+
+# ----------------------------------------------------------------------------
+#  Precharge switches
+# ----------------------------------------------------------------------------
+set y_switch [expr {-0.3 - $switch_edge}]
+set x [expr {$x + 15.0}]
+foreach {node} {gatep gaten} {
+    box values $x $y_switch $x $y_switch
+    getcell bootsw child 0 0 parent $x $y_switch
+    foreach {net offset} $switch_ports {
+        set wired [dict get {a cmin b cmin pre pre preb preb vdd vdd vss vss} $net]
+        if {$net eq "a"} {set wired $node}
+        hookup $wired [expr {$x + $offset}] -0.3 0
+    }
+    set x [expr {$x + 33.0}]
+}
+
+# ----------------------------------------------------------------------------
+#  pfets: CMFB loads and the output loads
+# ----------------------------------------------------------------------------
+# The two loads share one gate and one source, so they are one device whose
+# drain columns alternate outp and outn in ABBA order.
+set y_pfet [expr {$track(vdd) + 1.2}]
+set x [expr {$x_nfet + 2.0}]
+set device [mos pfet $x [expr {$y_pfet + $w_cmdummy/2.0 + 0.5}] $w_cmdummy $l_cmload 1]
+wire $device cmdummy {vdd cmdummy}
+set x [expr {$x + 4.5}]
+set w_finger [expr {$w_cmdiode/2.0}]
+set device [mos pfet $x [expr {$y_pfet + $w_finger/2.0 + 0.5}] $w_finger $l_cmload 2]
+wire $device cmgate {vdd cmgate vdd}
+
+set w_finger [expr {2.0*$w_load/$nf_load}]
+set x [expr {$x + 4.0 + $nf_load*($l_load + 0.29)/2.0}]
+set device [mos pfet $x [expr {$y_pfet + $w_finger/2.0 + 0.5}] $w_finger $l_load $nf_load]
+set nets {}
+set k 0
+foreach column [dict get $device columns] {
+    if {$k % 2 == 0} {
+        lappend nets vdd
+    } else {
+        lappend nets [lindex {outp outn outn outp} [expr {($k/2) % 4}]]
+    }
+    incr k
+}
+wire $device cmgate $nets
+set x_load_right [dict get $device right]
+
+set y_ntap [expr {$y_pfet + $w_finger + 2.4}]
+ntap vdd [expr {$x_nfet + 2.5}] [expr {$x_load_right + 0.5}] $y_ntap right
+rect nwell [expr {$x_nfet - 0.5}] [expr {$y_pfet - 0.3}] \
+           [expr {$x_load_right + 1.0}] [expr {$y_ntap + 0.6}]
+
+# ----------------------------------------------------------------------------
+#  Capacitors, the two sides mirrored
+# ----------------------------------------------------------------------------
+set y_cap [expr {$y_ntap + 2.0}]
+set caps {}
+foreach size [lreverse $cap_out_p] {lappend caps $size outp vss}
+lappend caps $cap_couple inp gatep $cap_couple inn gaten
+foreach size $cap_out_n {lappend caps $size outn vss}
+set x 1.0
+foreach {size upper lower} $caps {
+    set x [expr {$x + $size/2.0 + 1.0}]
+    capacitor $x $y_cap $size $upper $lower
+    set x [expr {$x + $size/2.0 + 3.0}]
+}
+
+draw_tracks
+
+# ----------------------------------------------------------------------------
+#  Port labels and output
+# ----------------------------------------------------------------------------
+foreach net {vdd vss inp inn cmin outp outn itail vcm pre preb enb} {
+    port $net m3 [expr {[lindex $span($net) 0] - 0.6}] $track($net)
+}
+
+file mkdir $output
+gds write $output/integ_out.gds
+quit -noprompt
