@@ -9,10 +9,10 @@ liftone integ gain bench
 * ----------------------------------------------------------------------------
 *  Supply, common mode and tail references
 * ----------------------------------------------------------------------------
-* vcm is held at the typical output of the bias block's replica, and each
-* stage gets its nominal 2.5 uA reference straight into its itail pin.
+* vcm is held at the bias block's replica output for the corner (parameter
+* vcm), and each stage gets its nominal 2.5 uA reference in its itail pin.
 vdd      vdd     0 {vdd}
-vvcm     vcm     0 1.27
+vvcm     vcm     0 {vcm}
 iit2     vdd     it2 2.5u
 iit3     vdd     it3 2.5u
 vpreoff  preoff  0 0

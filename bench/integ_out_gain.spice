@@ -9,10 +9,10 @@ liftone integ_out gain bench
 * ----------------------------------------------------------------------------
 *  Supply, common mode and tail reference
 * ----------------------------------------------------------------------------
-* vcm is held at the typical output of the bias block's replica, and the
-* stage gets its nominal 10 uA reference straight into its itail pin.
+* vcm is held at the bias block's replica output for the corner (parameter
+* vcm), and the stage gets its nominal 10 uA reference in its itail pin.
 vdd      vdd     0 {vdd}
-vvcm     vcm     0 1.27
+vvcm     vcm     0 {vcm}
 iit7     vdd     it7 10u
 vpreoff  preoff  0 0
 vprebon  prebon  0 {vdd}

@@ -122,10 +122,10 @@ proc device {kind x y args} {
 
         # Magic extracts metal4 over the capm plate as coupling to the metal3
         # plate, about 5 % of the MIM on top of the device itself. The top
-        # plate keeps its vias on a strip at its left edge only.
+        # plate keeps its vias on a narrow strip at its left edge only.
         if {[string match *cap_mim* $kind]} {
             lassign $bounds($name) x1 y1 x2 y2
-            box values [expr {$x1 + 2.6}] $y1 [expr {$x2 - 1.2}] $y2
+            box values [expr {$x1 + 1.4}] $y1 [expr {$x2 - 1.2}] $y2
             erase m4
             erase via3
         }
@@ -204,7 +204,7 @@ proc capacitor {x y size net_top net_bottom} {
     set geometry [device sky130_fd_pr__cap_mim_m3_1 $x [expr {$y + $size/2.0 + 0.4}] \
                       w $size l $size]
     lassign [dict get $geometry bounds] x1 y1 x2 y2
-    set top_x [expr {$x1 + 1.5}]
+    set top_x [expr {$x1 + 0.9}]
     drop $net_top $top_x [expr {$y1 + 0.8}]
     drop $net_bottom [expr {$x2 - 0.26}] [expr {$y1 + 0.3}]
     return $top_x
