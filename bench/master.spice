@@ -36,7 +36,7 @@ xkeep  isum   steer itrim vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd
 xdump  0      steer itrim vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 xd1    it1    it1   0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt1    tail1  it1   0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt1    tail1  it1   0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 vt1    tail1  0     0.3
 xd2    it2    it2   0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt2    tail2  it2   0 0 sky130_fd_pr__nfet_01v8 w=30 l=1 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64

@@ -13,7 +13,7 @@ liftone stage bench
 * The master makes no current without its clock, and .ac starts from an
 * operating point. bias_gen therefore supplies vcm only, with its phases
 * held, and the two tail pins get the master's mid-trim share at tt from
-* the master bench (33.2 uA tails).
+* the master bench (tails near 33 uA).
 vdd      vdd     0 {vdd}
 ven      en      0 {vdd}
 ibias    0       ibias 10u

@@ -45,10 +45,10 @@ XCV1  vcm   vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15                            
 * ----------------------------------------------------------------------------
 *  Master core, gm set by the switched capacitors
 * ----------------------------------------------------------------------------
-* Constant-gm core at the linear pairs' current density (1/2 at 4 uA against
-* 2/1 at 16 uA). Its resistor is the switched pair plus a res_high_po that
-* carries 0.3 of the drop, so the tails also follow the stage loads' sheet
-* resistance, which sets their phase at the tone.
+* Constant-gm core at the linear pairs' current density (1/2 against their
+* 2/1 at a quarter of their current). Its resistor is the switched pair plus
+* a res_high_po that carries about half of the drop, so the tails also follow
+* the sheet resistance of the stage loads, which sets their gain at the tone.
 XMM1  vgn   vgn   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMM2A vgp   vgn   src  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ four of M1
 XMM2B vgp   vgn   src  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,20 +56,20 @@ XMM2C vgp   vgn   src  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.
 XMM2D vgp   vgn   src  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQ1  vgn   vgp   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 XMQ2  vgp   vgp   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-XRdeg src   sc    vss sky130_fd_pr__res_high_po w=0.35 l=10.9                                $ 11.8 kOhm
+XRdeg src   sc    vss sky130_fd_pr__res_high_po w=0.35 l=15                                  $ 15.9 kOhm
 * The gate node must hold more charge than the source node, or the core
 * latches at high frequency where the capacitors short the resistor.
-XCgp  vdd   vgp   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                      $ 1 pF
+XCgp  vdd   vgp   sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                      $ 1.5 pF
 
 * Two capacitors on alternate phases, each reset to vss while the other works
-XCsa  sca   vss   sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5                                  $ 1.8 pF, 27.5 kOhm as a pair at 10 MHz
-XCsb  scb   vss   sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
-XSA1  sc    phi1  sca  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XSA2  sca   phi2  vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XSB1  sc    phi2  scb  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XSB2  scb   phi1  vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XCsa  sca   vss   sky130_fd_pr__cap_mim_m3_1 w=35 l=35                                      $ 2.5 pF, about 13 kOhm as a pair at 10 MHz
+XCsb  scb   vss   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XSA1  sc    phi1  sca  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSA2  sca   phi2  vss  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB1  sc    phi2  scb  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB2  scb   phi1  vss  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Start-up, only while the core is below a quarter of its current
+* Start-up while the core is off
 XMKS  kick  vgn   vss  vss sky130_fd_pr__nfet_01v8 w=1   l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK   vgp   kick  vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=4    ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMKZ  kick  enb   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -88,6 +88,7 @@ XCF2  vdd   vgf   sky130_fd_pr__cap_mim_m3_1 w=9  l=9                           
 * After a long power-down the core and filter gates start at vdd, and the
 * core's 4 uA would take microseconds to move them. For about 0.25 us after
 * en rises they are tied to a 90 uA replica at the core's current density.
+* One-shot from en
 XRD   en    dly   vss sky130_fd_pr__res_high_po w=0.35 l=860                                 $ 800 kOhm
 XCD   dly   vss   sky130_fd_pr__cap_mim_m3_1 w=12 l=12                                      $ 0.3 pF
 XMDN  dlyb  dly   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -99,6 +100,7 @@ XMGP2 presetb dlyb vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 
 XMIN  preset presetb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMIP  preset presetb vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Replica and gate ties
 XMRS  vpre  preset rsink vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRI  rsink nbm   vss  vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=18 ad=5.22 as=5.51 pd=41.22 ps=43.51 $ 90 uA, eighteen of XMB1
 XMRD  vpre  vpre  vdd  vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=80 ad=11.6 as=11.89 pd=103.2 ps=104.6 $ core pfet density, 1 um fingers
@@ -118,19 +120,21 @@ XTP4  vpre  presetb vo   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * diode, the other leaves as itrim and returns through the loop as isum.
 XMSH  isum  vgf   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XMTR  itrim vgf   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XMSD  isum  isum  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16   $ summing diode, 4.5 uA at mid-trim
+XMSD  isum  isum  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16   $ summing diode, 1.05 of nominal at mid-trim
 XMSC  vtail isum  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * ----------------------------------------------------------------------------
 *  Tail mirrors from the trim sum
 * ----------------------------------------------------------------------------
-XMPC  vtail vtail vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=1    ad=2.9  as=2.9  pd=20.58 ps=20.58
-XMP2  it2   vtail vdd  vdd sky130_fd_pr__pfet_01v8 w=5   l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58  $ stages 2 to 6, half the sum
-XMP3  it3   vtail vdd  vdd sky130_fd_pr__pfet_01v8 w=5   l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP4  it4   vtail vdd  vdd sky130_fd_pr__pfet_01v8 w=5   l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP5  it5   vtail vdd  vdd sky130_fd_pr__pfet_01v8 w=5   l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP6  it6   vtail vdd  vdd sky130_fd_pr__pfet_01v8 w=5   l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP7  it7   vtail vdd  vdd sky130_fd_pr__pfet_01v8 w=20  l=1    ad=5.8  as=5.8  pd=40.58 ps=40.58  $ stage 7, twice the sum
+* 2 um long, because the outputs sit 0.6 V from vss while the diode sits a
+* Vsg from vdd, and at 1 um the tails moved 2 % per stage with the supply.
+XMPC  vtail vtail vdd  vdd sky130_fd_pr__pfet_01v8 w=20  l=2 nf=4 ad=2.9  as=4.35 pd=22.9  ps=34.35
+XMP2  it2   vtail vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=2 nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16  $ stages 2 to 6, half the sum
+XMP3  it3   vtail vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=2 nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16
+XMP4  it4   vtail vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=2 nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16
+XMP5  it5   vtail vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=2 nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16
+XMP6  it6   vtail vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=2 nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16
+XMP7  it7   vtail vdd  vdd sky130_fd_pr__pfet_01v8 w=40  l=2 nf=8 ad=5.8  as=7.25 pd=45.8  ps=57.25  $ stage 7, twice the sum
 
 * ----------------------------------------------------------------------------
 *  Stage-1 current, f Csc1 vsc
@@ -144,13 +148,13 @@ XMOR  vo     oleft vss  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2
 XCO   vdd    vo   sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                      $ 3.2 pF, dominant pole
 XMX   vx     vo   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74   $ 4 uA, density of the core pfet
 XMI1  it1    vo   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16   $ 2 uA to stage 1
-XC1A  s1a    vss  sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                      $ 1.2 pF
-XC1B  s1b    vss  sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XC1A  s1a    vss  sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2                                  $ 1.3 pF
+XC1B  s1b    vss  sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
 XCX   vx     vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                      $ 1 pF, holds vx between dumps
-XS1A1 vx     phi1 s1a  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XS1A2 s1a    phi2 vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XS1B1 vx     phi2 s1b  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XS1B2 s1b    phi1 vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XS1A1 vx     phi1 s1a  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1A2 s1a    phi2 vss  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1B1 vx     phi2 s1b  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1B2 s1b    phi1 vss  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 *  Power-down
