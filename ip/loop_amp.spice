@@ -56,8 +56,8 @@ XRfollow1 follow fmid    vss     sky130_fd_pr__res_high_po w=0.35 l=99.5        
 XRfollow2 fmid   vss     vss     sky130_fd_pr__res_high_po w=0.35 l=99.5
 XMrepsrc replica vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=4   l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 1 uA
 XMrep    replica replica repout  vss     sky130_fd_pr__nfet_01v8 w=10  l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
-XRrep1   repout  low     vss     sky130_fd_pr__res_high_po w=0.35 l=99.5                              $ 0.2 V at the steering gates
-XRrep2   low     vss     vss     sky130_fd_pr__res_high_po w=0.35 l=99.5
+XRrep1   repout  low     vss     sky130_fd_pr__res_high_po w=0.35 l=32.6                              $ 0.04 V above the assist tap
+XRrep2   low     vss     vss     sky130_fd_pr__res_high_po w=0.35 l=166.4                             $ 0.2 V at the steering gates in all
 
 * ----------------------------------------------------------------------------
 *  Trim steering
@@ -72,23 +72,36 @@ XMsteer  isum    repout  itrim   itrim   sky130_fd_pr__pfet_01v8 w=40  l=1   ad=
 * ----------------------------------------------------------------------------
 * Below the steering window the error cannot exceed the detector's full
 * scale, so the integrator alone would take over 10 us to climb from vss.
-* A comparator on the follower against a tap 0.1 V below the replica pulls
-* 1 uA from the summing node until the follower reaches the tap (x near
-* 0.05). It watches the control itself, not the delayed amplitude.
+* Once after each hold, a comparator on the follower against a tap 0.04 V
+* below the replica pulls 1 uA from the summing node until the follower
+* first reaches the tap (x near 0.4). The latch then disarms it, so it can
+* never fight the loop near a lock at small x. It watches the control
+* itself, not the delayed amplitude.
 XMsentail sentail vbp    vdd     vdd     sky130_fd_pr__pfet_01v8 w=2   l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 0.5 uA
 XMsensef sensed  follow  sentail sentail sky130_fd_pr__pfet_01v8 w=4   l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMsenser vss     low     sentail sentail sky130_fd_pr__pfet_01v8 w=4   l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMsensed sensed  sensed  vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMsensem flagb   sensed  vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMsenseup flagb  vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=2   ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 0.25 uA, half the tail
+
+* Arming latch, set while hold is high, cleared at the first crossing
+XMarmset armed   holdb   vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMarmclr armed   flagb   armclr  vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMarmrun armclr  holdb   vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMarminp armedb  armed   vdd     vdd     sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMarminn armedb  armed   vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMkeepp  armed   armedb  vdd     vdd     sky130_fd_pr__pfet_01v8 w=0.42 l=2  ad=0.13 as=0.13 pd=1.46 ps=1.46    $ weak keepers
+XMkeepn  armed   armedb  vss     vss     sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.13 as=0.13 pd=1.46 ps=1.46
 * Sink mirror fed from a switched pfet source, never from ibn itself, so a
 * comparator caught between states cannot pull down the bias of the block.
 XMassrc  assrc   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=4   l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 1 uA
-XMasflag ashold  flagb   assrc   vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMasarm  asflag  armedb  assrc   vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMasflag ashold  flagb   asflag  vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMashold assist  hold    ashold  vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMasdio  assist  assist  vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMassist sum     assist  vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 1 uA, 1 V/us on out
 XMofff   assist  flagb   vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMoffa   assist  armedb  vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMoffh   assist  hold    vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ----------------------------------------------------------------------------
@@ -121,6 +134,10 @@ Cw_itrim   itrim   vss 3f
 Cw_flagb   flagb   vss 1f
 Cw_assrc   assrc   vss 1f
 Cw_ashold  ashold  vss 1f
+Cw_asflag  asflag  vss 1f
+Cw_armed   armed   vss 1f
+Cw_armedb  armedb  vss 1f
+Cw_armclr  armclr  vss 1f
 Cw_assist  assist  vss 1f
 
 .ends loop_amp

@@ -35,13 +35,6 @@ XMdiode ibn     ibn     vss     vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=
 XMtails vsig    ibn     vss     vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 0.1 mV at the output
 XMtailr vref    ibn     vss     vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* The filter caps start near refcm and 2 uA would take over 1 us to pull them
-* down, so each tail gets 10 uA more while pre is high.
-XMbsts  boosts  pre     vss     vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbstr  boostr  pre     vss     vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbsis  vsig    ibn     boosts  vss sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ 10 uA
-XMbsir  vref    ibn     boostr  vss sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
 * ----------------------------------------------------------------------------
 *  Ripple filter, pole near 2 MHz with 1/(2 gm)
 * ----------------------------------------------------------------------------
