@@ -7,11 +7,11 @@
 * ----------------------------------------------------------------------------
 *  Input coupling
 * ----------------------------------------------------------------------------
-* The 400 um2 gates hold about 1 pF in moderate inversion, so each coupling
-* capacitor is made five times that to pass 0.85 of the tone.
+* The 400 um2 gates load the coupling node with about 1.7 pF, so each
+* coupling capacitor is 8 pF and passes 0.83 of the tone.
 XCcp    sigp    gatep   sky130_fd_pr__cap_mim_m3_1 w=63 l=63                   $ 8 pF
 XCcn    sign    gaten   sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-XRbp    gatep   refcm   vss sky130_fd_pr__res_high_po w=0.35 l=49.28           $ 50 kOhm, corner 0.5 MHz
+XRbp    gatep   refcm   vss sky130_fd_pr__res_high_po w=0.35 l=49.28           $ 50 kOhm, corner 0.33 MHz
 XRbn    gaten   refcm   vss sky130_fd_pr__res_high_po w=0.35 l=49.28
 Xprep   gatep   refcm   pre preb vdd vss bootsw
 Xpren   gaten   refcm   pre preb vdd vss bootsw
