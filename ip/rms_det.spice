@@ -7,11 +7,11 @@
 * ----------------------------------------------------------------------------
 *  Input coupling
 * ----------------------------------------------------------------------------
-* The 400 um2 gates hold about 1 pF in moderate inversion, so each coupling
-* capacitor is made five times that to pass 0.85 of the tone.
+* The 400 um2 gates load the coupling node with about 1.7 pF, so each
+* coupling capacitor is 8 pF and passes 0.83 of the tone.
 XCcp    sigp    gatep   sky130_fd_pr__cap_mim_m3_1 w=63 l=63                   $ 8 pF
 XCcn    sign    gaten   sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-XRbp    gatep   refcm   vss sky130_fd_pr__res_high_po w=0.35 l=49.28           $ 50 kOhm, corner 0.5 MHz
+XRbp    gatep   refcm   vss sky130_fd_pr__res_high_po w=0.35 l=49.28           $ 50 kOhm, corner 0.33 MHz
 XRbn    gaten   refcm   vss sky130_fd_pr__res_high_po w=0.35 l=49.28
 Xprep   gatep   refcm   pre preb vdd vss bootsw
 Xpren   gaten   refcm   pre preb vdd vss bootsw
@@ -34,13 +34,6 @@ XMrn    vdd     refn    vref    vss sky130_fd_pr__nfet_01v8 w=80 l=5 ad=23.2 as=
 XMdiode ibn     ibn     vss     vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 2 uA, 160 um2
 XMtails vsig    ibn     vss     vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 0.1 mV at the output
 XMtailr vref    ibn     vss     vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* The filter caps start near refcm and 2 uA would take over 1 us to pull them
-* down, so each tail gets 10 uA more while pre is high.
-XMbsts  boosts  pre     vss     vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbstr  boostr  pre     vss     vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbsis  vsig    ibn     boosts  vss sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ 10 uA
-XMbsir  vref    ibn     boostr  vss sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ----------------------------------------------------------------------------
 *  Ripple filter, pole near 2 MHz with 1/(2 gm)
