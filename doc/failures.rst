@@ -46,8 +46,13 @@ integ_slew's CMFB sense device had its drain at vdd while the reference
 device sat on the diode, and channel-length modulation put the sensed common
 mode 50 mV low in the first stage-1 run at tt. A matching pfet diode on the
 sense side cut the error to 42 mV. The remaining error has not been traced.
-It is left for now, because stage 2's coupling network takes its bias from
-this node and the 42 mV only shifts stage 2's input common mode.
+It was later traced (preset bench, tt, schematic) to the same width-bin
+effect as entry 2. The 1 um tail diode against the 4 um tail, and the 2 um
+load diode against the 4 um loads, fall into different bins of the kit's
+model, so the tail carried 4.75 times the diode current instead of 4 and the
+loads 1.7 times instead of 2. The CMFB then had to unbalance by about 1 uA.
+With every mirror built from fingers of its diode's width, the error fell to
+-7 mV at tt and -25 mV at ss_cold.
 
 6. Detector and op-amp slow to start
 ====================================
@@ -171,3 +176,86 @@ loop. Only the folding sinks are long
 now, on a diode of their own, and the mirror keeps its 2/8 size. A detector
 with 100 um2 pairs and 3.6 pF coupling capacitors also slowed the loop
 (settling 5.0 us) and was set aside for the same reason.
+
+19. Overlapping switched-capacitor phases
+=========================================
+
+In the first master bench at tt (schematic) the product of phi1 and phi2
+reached 0.46 V squared, so both switched capacitors conducted at once. Each
+NOR gate of the non-overlap latch listened to the other side ahead of its
+drivers. Each NOR is now fed from the other phase's output.
+
+20. Stage-1 current twice its design
+====================================
+
+The stage-1 switched current came out at 15.7 uA against 8 uA (master
+bench, tt, schematic). Without a hold capacitor the regulated node ramped
+from zero to twice vsc in each half-period, so each dump carried twice the
+charge. A 1 pF hold capacitor (XCX) on that node fixed it.
+
+21. Master preset overshoot
+===========================
+
+The first preset replica (50 uA in 2 um fingers) stopped the master's gates
+at 0.94 V against a final 0.62 V, and the master took 1.5 us to settle
+(master bench, tt, schematic). The replica ran at another current density
+than the core. A 90 uA replica in 1 um fingers, held for a longer window,
+lands near the final value.
+
+22. Master tracking of the passives
+===================================
+
+With about 0.3 of the core's resistance in poly, the preset bench gave
+174 mVpp at tt, 123 mVpp at ff_hot and 232 mVpp at ss_cold (schematic,
+middle of the trim). With about 0.7 in poly, ss_cold fell to 0.83 of tt,
+mostly through the output stage's fixed receiver load. The share was set
+near one half, which balances the two.
+
+23. Devices longer than the model set
+=====================================
+
+The first offset bench at tt stopped with "could not find a valid
+modelname" for L = 24 um. The model set that the runs load ends at
+L = 20.2 um. Every device longer than 20 um was cut to 20 um.
+
+24. False operating point through the assist
+============================================
+
+The op-amp bench at ff_hot found an operating point with ibn at 0.156 V,
+the tail off and 8 dB of gain. The first assist passed ibn itself to its
+sink gate, and a pull-down on the same node shorted the block's bias while
+the comparator sat between states. The sink mirror is now fed from a
+switched pfet source of its own.
+
+25. Detector boost that moved the preset
+========================================
+
+With the loop on an ideal plant (loop_plant bench, tt), the preset moved up
+58 mV after pre fell and the tone came out 47 % high. The detector's 10 uA
+boost while pre was high held vref 48 mV low, and the active-RC integrator
+keeps any step of vref after the preset as a step of its output. The boost
+was removed (but see entry 27).
+
+26. Assist that stopped short
+=============================
+
+The first assist for the new loop compared the follower with a fixed tap
+0.1 V below the replica and was not latched. From vss it left the tone at
+93 % of final 4.9 us after hold fell (loop_plant bench, tt). A one-shot
+latched assist with its threshold 0.04 V below the replica reaches 5 % in
+1.9 us.
+
+27. Loop wound down at the first whole-chain run
+================================================
+
+The first chain runs with the master bias and the new loop together (chain
+bench, tt, ss_cold and ff_hot, schematic with the drawn integrators) ended
+at 34, 22 and 38 mVpp, and the loop was still moving at 9 us. A run of the
+chain that printed the detector's nodes showed vref kicked to 2.48 V at
+enable through the op-amp's 1200 um2 input gate, and refcm kicked 0.35 V
+above vdd by the detector's 16 pF of coupling capacitors as the outputs
+rose. vref then fell at 0.27 V/us on its 2 uA tail and crossed vsig only at
+4.2 us, so the integrator wound the trim to its lower end. A pull-down on
+vref and vsig for about 0.25 us after pre rises, ending well before pre
+falls, and a ladder of 45 kOhm in place of 180 kOhm restore both within the
+precharge.

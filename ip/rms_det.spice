@@ -36,6 +36,23 @@ XMtails vsig    ibn     vss     vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=
 XMtailr vref    ibn     vss     vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ----------------------------------------------------------------------------
+*  Pull-down at the start of the precharge
+* ----------------------------------------------------------------------------
+* The op-amp's 1200 um2 gate on vref, and the filter on vsig, are kicked up
+* near vdd as the biases start, and 2 uA tails would take microseconds to
+* bring them down. Both are pulled down for about 0.25 us after pre rises,
+* and end early enough that they have settled on their tails when pre falls,
+* since the integrator keeps any later step of vref.
+XRdly   pre     dly     vss sky130_fd_pr__res_high_po w=0.35 l=860              $ 800 kOhm
+XCdly   dly     vss     sky130_fd_pr__cap_mim_m3_1 w=12 l=12                    $ 0.3 pF, about 0.25 us
+XMdlyn  dlyb    dly     vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMdlyp  dlyb    dly     vdd     vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpsr   vref    pre     pullr   vss sky130_fd_pr__nfet_01v8 w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpsr2  pullr   dlyb    vss     vss sky130_fd_pr__nfet_01v8 w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ tens of uA, limited by the follower
+XMpss   vsig    pre     pulls   vss sky130_fd_pr__nfet_01v8 w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpss2  pulls   dlyb    vss     vss sky130_fd_pr__nfet_01v8 w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
 *  Ripple filter, pole near 2 MHz with 1/(2 gm)
 * ----------------------------------------------------------------------------
 * vref already carries the op-amp's 1200 um2 input gate, so only vsig gets
@@ -51,5 +68,9 @@ Cw_gaten gaten  vss 3f
 Cw_vsig  vsig   vss 3f
 Cw_vref  vref   vss 3f
 Cw_ibn   ibn    vss 1f
+Cw_dly   dly    vss 1f
+Cw_dlyb  dlyb   vss 1f
+Cw_pullr pullr  vss 1f
+Cw_pulls pulls  vss 1f
 
 .ends rms_det
