@@ -13,8 +13,10 @@ XMbottom    bottom  gate    a       vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 * ----------------------------------------------------------------------------
 *  Boost capacitor and its charge path
 * ----------------------------------------------------------------------------
-XCboost     boost   bottom  sky130_fd_pr__cap_mim_m3_1 w=8 l=8                                                  $ 130 fF, 20x the gate node
-XMdischarge bottom  preb    vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XCboost     boost   bottom  sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                $ 210 fF, 10x the drawn gate node
+* The discharge device is long so that the gate falls before the bottom
+* plate does. A fast discharge pulls pin a down through XMbottom on opening.
+XMdischarge bottom  preb    vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=1    ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMcharge    boost   gate    vdd     boost   sky130_fd_pr__pfet_01v8 w=0.5 l=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58   $ well on the boosted node
 
 * ----------------------------------------------------------------------------

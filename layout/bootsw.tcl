@@ -253,26 +253,32 @@ proc bootsw {} {
     load bootsw -silent
 
     # Sizes
-    set l_short 0.15
-    set w_main  1
-    set w_small 0.5
-    set l_pfet  0.5
-    set w_pass  1
+    set l_short     0.15
+    set l_discharge 1
+    set w_main      1
+    set w_small     0.5
+    set l_pfet      0.5
+    set w_pass      1
+    set cap_boost   10
 
     # Channel
-    set_tracks 1.0 0.9 {vss control clamp preb a b vdd pre gate boost bottom}
+    set_tracks 1.0 0.9 {b vss control clamp preb a vdd pre gate boost bottom}
 
     # nfet row
+    # The main switch stands at the right end, so that pin b stays short and
+    # away from the gate wiring. The bench and the parent can swing b far
+    # from the boosted gate while the switch is off.
     set x 0.8
-    foreach {w gate nets} [list \
-            $w_small vdd     {clamp gate} \
-            $w_small gate    {control bottom} \
-            $w_main  gate    {b a} \
-            $w_small gate    {a bottom} \
-            $w_small pre     {control bottom} \
-            $w_small preb    {vss bottom} \
-            $w_small preb    {clamp vss}] {
-        set device [mos nfet $x [expr {-$w/2.0 - 0.7}] $w $l_short 1]
+    foreach {w l gate nets} [list \
+            $w_small $l_short     vdd     {clamp gate} \
+            $w_small $l_short     gate    {control bottom} \
+            $w_small $l_short     gate    {a bottom} \
+            $w_small $l_short     pre     {control bottom} \
+            $w_small $l_discharge preb    {vss bottom} \
+            $w_small $l_short     preb    {clamp vss} \
+            $w_main  $l_short     gate    {b a}] {
+        set x [expr {$x + $l/2.0}]
+        set device [mos nfet $x [expr {-$w/2.0 - 0.7}] $w $l 1]
         wire $device $gate $nets
         set x [expr {[dict get $device right] + 1.2}]
     }
@@ -295,10 +301,10 @@ proc bootsw {} {
 
     # Boost capacitor
     set y_cap [expr {$y_pfet + 3.2}]
-    capacitor -4.5 $y_cap 8 boost bottom
+    capacitor -4.5 $y_cap $cap_boost boost bottom
 
     # Ports out of the right side
-    set edge [expr {$y_cap + 9.2}]
+    set edge [expr {$y_cap + $cap_boost + 1.2}]
     set x [expr {$row_right + 0.5}]
     set ports {}
     foreach net {a b pre preb vdd vss} {
