@@ -7,8 +7,8 @@
 * ----------------------------------------------------------------------------
 *  Input coupling and precharge
 * ----------------------------------------------------------------------------
-XCcp        inp     gatep   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                            $ 1 pF, corner 3.2 MHz with R_C
-XCcn        inn     gaten   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCcp        gatep   inp     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                            $ 1 pF, corner 3.2 MHz with R_C
+XCcn        gaten   inn     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XRcp        gatep   cmin    vss     sky130_fd_pr__res_high_po w=0.35 l=49.2                                     $ 50 kOhm
 XRcn        gaten   cmin    vss     sky130_fd_pr__res_high_po w=0.35 l=49.2
 Xprep       gatep   cmin    pre     preb    vdd     vss     bootsw                                              $ shorts R_C while pre is high

@@ -7,8 +7,8 @@
 * ----------------------------------------------------------------------------
 *  Input coupling and precharge
 * ----------------------------------------------------------------------------
-XCcp        inp     gatep   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                            $ 1 pF, corner 3.2 MHz with R_C
-XCcn        inn     gaten   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCcp        gatep   inp     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                            $ 1 pF, corner 3.2 MHz with R_C
+XCcn        gaten   inn     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XRcp        gatep   cmin    vss     sky130_fd_pr__res_high_po w=0.35 l=49.2                                     $ 50 kOhm
 XRcn        gaten   cmin    vss     sky130_fd_pr__res_high_po w=0.35 l=49.2
 Xprep       gatep   cmin    pre     preb    vdd     vss     bootsw                                              $ shorts R_C while pre is high
@@ -35,12 +35,12 @@ XMloadn     outn    cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=68  l=0.5 
 * ----------------------------------------------------------------------------
 XRsp        outp    cmout   vss     sky130_fd_pr__res_high_po w=0.35 l=49.2                                     $ 50 kOhm, light against the 5 kOhm load
 XRsn        outn    cmout   vss     sky130_fd_pr__res_high_po w=0.35 l=49.2
-XC3p1       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4                                            $ C3 3.6 pF in three parts, gain 3.3
-XC3p2       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
-XC3p3       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
-XC3n1       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
-XC3n2       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
-XC3n3       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
+XC3p1       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=23.7 l=23.7                                            $ C3 3.4 pF in three parts, gain 3.3 as drawn
+XC3p2       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=25.0 l=25.0
+XC3p3       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=25.0 l=25.0
+XC3n1       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=25.0 l=25.0
+XC3n2       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=25.0 l=25.0
+XC3n3       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=25.0 l=25.0
 
 * ----------------------------------------------------------------------------
 *  Common-mode feedback

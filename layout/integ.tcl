@@ -147,8 +147,8 @@ set y_cap [expr {$y_ntap + 2.0}]
 set x 1.0
 foreach {size upper lower} [list \
         $cap_out    outp vss \
-        $cap_couple inp  gatep \
-        $cap_couple inn  gaten \
+        $cap_couple gatep inp  \
+        $cap_couple gaten inn  \
         $cap_out    outn vss] {
     set x [expr {$x + $size/2.0 + 1.0}]
     capacitor $x $y_cap $size $upper $lower

@@ -6,8 +6,8 @@
 #  Sizes from ip/integ_out.spice (um)
 # ----------------------------------------------------------------------------
 set cap_couple      22.2
-set cap_out_p       {24.4 25.7 25.7}
-set cap_out_n       {25.7 25.7 25.7}
+set cap_out_p       {23.7 25.0 25.0}
+set cap_out_n       {25.0 25.0 25.0}
 set res_couple      49.2
 set res_sense       49.2
 
@@ -159,7 +159,7 @@ rect nwell [expr {$x_nfet - 0.5}] [expr {$y_pfet - 0.3}] \
 set y_cap [expr {$y_ntap + 2.0}]
 set caps {}
 foreach size [lreverse $cap_out_p] {lappend caps $size outp vss}
-lappend caps $cap_couple inp gatep $cap_couple inn gaten
+lappend caps $cap_couple gatep inp $cap_couple gaten inn
 foreach size $cap_out_n {lappend caps $size outn vss}
 set x 1.0
 foreach {size upper lower} $caps {
