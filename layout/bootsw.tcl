@@ -96,8 +96,8 @@ proc draw_tracks {} {
     global track span
     foreach net [array names span] {
         lassign $span($net) low high
-        rect m3 [expr {$low-0.9}] [expr {$track($net)-0.25}] \
-                [expr {$high+0.3}] [expr {$track($net)+0.25}]
+        rect m3 [expr {$low-0.9}] [expr {$track($net)-0.15}] \
+                [expr {$high+0.3}] [expr {$track($net)+0.15}]
     }
 }
 

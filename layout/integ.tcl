@@ -37,23 +37,49 @@ load integ -silent
 # ----------------------------------------------------------------------------
 #  Channel
 # ----------------------------------------------------------------------------
-# Each differential net lies between quiet ones, so that no track of one side
-# couples to its twin of the other side.
-set_tracks 1.0 1.2 {vss tail itail cmtail inp gatep vcm cmin pre gaten inn preb
-                    outp cmout cmdummy outn cmgate vdd}
+# The gate tracks lie lowest, next to the pair and the switches, and the
+# input tracks highest, under their capacitors. Each differential net lies
+# between quiet ones, so that no track of one side couples to its twin.
+set_tracks 1.0 1.2 {gatep vss gaten tail itail cmtail vcm cmin pre preb
+                    outp cmout outn cmdummy cmgate inp inn vdd}
 
 # ----------------------------------------------------------------------------
-#  Coupling and sense resistors, mirrored about their centre
+#  Placement helpers
 # ----------------------------------------------------------------------------
-set x 1.0
-foreach {length upper lower} [list \
-        $res_couple gatep cmin \
-        $res_sense  outp  cmout \
-        $res_sense  outn  cmout \
-        $res_couple gaten cmin] {
-    resistor $x [expr {-$length/2.0 - 2.6}] $length $upper $lower
-    set x [expr {$x + 3.0}]
+# A precharge switch hangs below the channel with its ports on its upper
+# edge. The right one is mirrored, so that both have their ports next to
+# the coupling resistors.
+proc switch_at {x node mirror} {
+    global switch_ports switch_edge
+    set y [expr {-0.3 - $switch_edge}]
+    box values $x $y $x $y
+    if {$mirror} {
+        getcell bootsw h child 0 0 parent $x $y
+    } else {
+        getcell bootsw child 0 0 parent $x $y
+    }
+    foreach {net offset} $switch_ports {
+        set wired [dict get {a cmin b cmin pre pre preb preb vdd vdd vss vss} $net]
+        if {$net eq "a"} {set wired $node}
+        hookup $wired [expr {$mirror ? $x - $offset : $x + $offset}] -0.3 0
+    }
 }
+
+proc resistors {x pairs} {
+    foreach {length upper lower} $pairs {
+        resistor $x [expr {-$length/2.0 - 2.6}] $length $upper $lower
+        set x [expr {$x + 3.0}]
+    }
+    return $x
+}
+
+set switch_reach [lindex $switch_ports end]
+
+# ----------------------------------------------------------------------------
+#  Left switch and resistors
+# ----------------------------------------------------------------------------
+switch_at [expr {-1.0 - $switch_reach}] gatep 0
+set x [resistors 1.0 [list $res_couple gatep cmin $res_sense outp cmout]]
 
 # ----------------------------------------------------------------------------
 #  nfets: mirror, tail, input pair, CMFB pair
@@ -90,21 +116,10 @@ wire $device vcm {cmtail cmgate}
 ptap vss [expr {$x_nfet - 0.5}] [expr {$x + 0.5}] -4.5
 
 # ----------------------------------------------------------------------------
-#  Precharge switches
+#  Right resistors and switch
 # ----------------------------------------------------------------------------
-set y_switch [expr {-0.3 - $switch_edge}]
-set x [expr {$x + 15.0}]
-foreach {node} {gatep gaten} {
-    box values $x $y_switch $x $y_switch
-    getcell bootsw child 0 0 parent $x $y_switch
-    foreach {net offset} $switch_ports {
-        set wired [dict get {a cmin b cmin pre pre preb preb vdd vdd vss vss} $net]
-        if {$net eq "a"} {set wired $node}
-        hookup $wired [expr {$x + $offset}] -0.3 0
-    }
-    set x [expr {$x + 33.0}]
-}
-set x_right [expr {$x - 14.0}]
+set x [resistors [expr {$x + 2.5}] [list $res_sense outn cmout $res_couple gaten cmin]]
+switch_at [expr {$x - 0.3 + $switch_reach}] gaten 1
 
 # ----------------------------------------------------------------------------
 #  pfets: CMFB loads and the output loads
@@ -144,12 +159,12 @@ rect nwell [expr {$x_nfet - 0.5}] [expr {$y_pfet - 0.3}] \
 #  Capacitors, the two sides mirrored
 # ----------------------------------------------------------------------------
 set y_cap [expr {$y_ntap + 2.0}]
-set x 1.0
+set x -5.0
 foreach {size upper lower} [list \
-        $cap_out    outp vss \
         $cap_couple gatep inp  \
-        $cap_couple gaten inn  \
-        $cap_out    outn vss] {
+        $cap_out    outp vss  \
+        $cap_out    outn vss  \
+        $cap_couple gaten inn] {
     set x [expr {$x + $size/2.0 + 1.0}]
     capacitor $x $y_cap $size $upper $lower
     set x [expr {$x + $size/2.0 + 3.0}]
