@@ -96,8 +96,8 @@ proc draw_tracks {} {
     global track span
     foreach net [array names span] {
         lassign $span($net) low high
-        rect m3 [expr {$low-0.9}] [expr {$track($net)-0.15}] \
-                [expr {$high+0.3}] [expr {$track($net)+0.15}]
+        rect m3 [expr {$low-0.9}] [expr {$track($net)-0.2}] \
+                [expr {$high+0.3}] [expr {$track($net)+0.2}]
     }
 }
 
@@ -265,9 +265,10 @@ proc bootsw {} {
     set_tracks 1.0 0.9 {b vss control clamp preb a vdd pre gate boost bottom}
 
     # nfet row
-    # The main switch stands at the right end, so that pin b stays short and
-    # away from the gate wiring. The bench and the parent can swing b far
-    # from the boosted gate while the switch is off.
+    # The main switch stands at the right end, with pin b on the lowest
+    # track, so that b's wiring stays away from the gate. Pin b may sit far
+    # from its final level while the switch is off, and any coupling carries
+    # that step onto the boosted gate when the switch closes.
     set x 0.8
     foreach {w l gate nets} [list \
             $w_small $l_short     vdd     {clamp gate} \
