@@ -50,13 +50,15 @@ xnext    vdd 0 outp outn cmout nextp nextn nextcm it3 vcm preoff prebon integ
 *  Precharge switch at the coupling node's bias
 * ----------------------------------------------------------------------------
 * pre stays low for 200 ns to charge the boost capacitor from power-up, then
-* high for 1.05 us. The on-resistance is read at the end of that hold.
+* high for 1.05 us. The on-resistance is read at the end of that hold. The
+* probe current starts after the switch closes, because into the open switch
+* it would drive pin b tens of volts high.
 vpresrc  presrc  0 pwl 0 0 200n 0 201n {vdd}
 vprebsrc prebsrc 0 pwl 0 {vdd} 200n {vdd} 201n 0
 rpre     presrc  pre 1k
 rpreb    prebsrc preb 1k
 xswitch  vcm far pre preb vdd 0 bootsw
-iprobe   0       far 1u
+iprobe   0       far pwl(0 0 300n 0 310n 1u)
 rfar     far     vcm 100meg
 
 .control

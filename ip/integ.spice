@@ -7,10 +7,10 @@
 * ----------------------------------------------------------------------------
 *  Input coupling and precharge
 * ----------------------------------------------------------------------------
-XCcp        gatep   inp     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                            $ 1 pF, corner 3.2 MHz with R_C
+XCcp        gatep   inp     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                            $ 1 pF
 XCcn        gaten   inn     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XRcp        gatep   cmin    vss     sky130_fd_pr__res_high_po w=0.35 l=49.2                                     $ 50 kOhm
-XRcn        gaten   cmin    vss     sky130_fd_pr__res_high_po w=0.35 l=49.2
+XRcp        gatep   cmin    vss     sky130_fd_pr__res_high_po w=0.35 l=41.3                                     $ 42 kOhm, corner near 3.8 MHz keeps the 2 MHz gain down
+XRcn        gaten   cmin    vss     sky130_fd_pr__res_high_po w=0.35 l=41.3
 Xprep       gatep   cmin    pre     preb    vdd     vss     bootsw                                              $ shorts R_C while pre is high
 Xpren       gaten   cmin    pre     preb    vdd     vss     bootsw
 

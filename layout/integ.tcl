@@ -7,7 +7,7 @@
 # ----------------------------------------------------------------------------
 set cap_couple      22.2
 set cap_out         27.2
-set res_couple      49.2
+set res_couple      41.3
 set res_sense       20.1
 
 set w_diode         2
