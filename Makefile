@@ -48,7 +48,7 @@ chain: all
 # ----------------------------------------------------------------------------
 # 60 mismatch samples of the chain at tt, summarised in doc/mismatch.rst
 MISMATCH_SAMPLES := 60
-MISMATCH_NETLIST := schematic
+MISMATCH_NETLIST := schematic and extracted-core
 CORES            := $(shell nproc)
 
 mismatch: all
@@ -60,8 +60,8 @@ mismatch: all
 	    doc/mismatch.rst $(SIGNOFF_CONFIG) signoff/liftone.limits.toml
 
 # Block benches and the chain at each crossing, one signoff sim a corner
-CROSSINGS_CONFIG  := signoff/crossings.toml
-CROSSINGS         := $(shell sed -n 's/^name *= *"\(x_[a-z0-9_]*\)".*/\1/p' $(CROSSINGS_CONFIG))
+CROSSINGS_CONFIG  := bench/crossings.toml
+CROSSINGS         := $(shell sed -n 's/^name *= *"\([a-z0-9_]*\)".*/\1/p' $(CROSSINGS_CONFIG))
 CROSSINGS_BENCHES := stage cmfb master loop startup chain
 
 crossings: $(CROSSINGS:%=build/crossings/%.log)

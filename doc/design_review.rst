@@ -110,3 +110,61 @@ the run or test that covers it. Runs are schematic unless named otherwise.
      - The mismatch samples are held to 170 to 230 mVpp narrowed by the
        5 % supply shift of the ratiometric reference.
      - Own row amplitude_mismatch on the 20 samples at tt.
+
+2. Review of the second amplitude control
+=========================================
+
+The master bias whose gm tracks f times C, the bounded trim and the
+telescopic op-amp were reviewed before design, and the four serious
+findings were worked into the design. The table gives each one with the
+run or test that covers it. Runs are schematic with the drawn integrators
+extracted, unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR10
+     - An nfet-input op-amp cannot read the detector, whose outputs sit
+       near 0.4 V at ss_cold.
+     - serious
+     - Telescopic op-amp with pfet inputs (wells on their sources), an
+       nfet follower after it as the level shift to the trim steering
+       pair.
+     - bench/opamp.spice, own rows opamp_input_headroom and
+       opamp_tail_headroom at ss_cold (0.20 V and 0.18 V). The loop bench
+       at every corner.
+   * - DR11
+     - A 0.6 mV offset budget is not reached by four times the area.
+     - serious
+     - Detector devices of 400 um2 with 8 pF coupling capacitors, tails
+       8/20, op-amp inputs of 1200 um2, reference tap resistors 4 um wide.
+     - bench/offset.spice, own row loop_offset (sigma of 20 samples, at
+       most 0.6 mV). amplitude_mismatch on the 20 chain samples, and
+       ``make mismatch`` (60 samples, doc/mismatch.rst).
+   * - DR12
+     - A switched-capacitor master with one capacitor cannot be quiet and
+       fast at once.
+     - serious
+     - Two capacitors on alternate phases from a non-overlap latch in
+       sq_buf, a two-pole filter near 1.6 MHz, a preset of the master's
+       gates from a replica for about 0.25 us after enable, and a
+       start-up path.
+     - bench/master.spice, own rows master_ripple_10mhz,
+       master_ripple_20mhz, master_settle and master_tail, with the clock
+       starting 1 us late and from a long power-down. The planted fault
+       tests/faults/master_phase.patch.
+   * - DR13
+     - The preset does not land within 10 %, so the loop cannot be slowed.
+     - serious
+     - Stage tails from the master, stage 1 from its own switched current
+       f Csc1 vsc with vsc from the ladder, trim bounded to 0.7 to 1.4 of
+       the master and preset at its middle, crossover 150 kHz or more.
+     - preset_error_pct printed by the chain bench at every corner and
+       crossing, bench/preset.spice, wake_amplitude at every corner and
+       ``make crossings`` (doc/crossings.rst).

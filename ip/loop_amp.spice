@@ -40,11 +40,26 @@ XRint1   inp     rmid    vss     sky130_fd_pr__res_high_po w=0.35 l=42.4        
 XRint2   rmid    rin     vss     sky130_fd_pr__res_high_po w=0.35 l=42.4
 XCint    sum     out     sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                   $ 1 pF, crossover 175 kHz at tt
 XMrun    rin     holdb   sum     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* While pre is high the summing node is tied to vref, so the op-amp sees no
-* input and does not fight the preset switch on its output. While hold is
-* high the resistor is open and the charge on Cint holds the output.
-XMzero   inn     pre     sum     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-Xpreset  replica out     pre     preb    vdd     vss     bootsw
+* While the preset is on the summing node is tied to vref, so the op-amp
+* sees no input and does not fight the preset switch on its output. While
+* hold is high the resistor is open and the charge on Cint holds the output.
+XMzero   inn     preset  sum     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+Xpreset  replica out     preset  presetb vdd     vss     bootsw
+
+* The preset is held from the rise of pre to the fall of hold, because vref
+* and refcm are still settling when pre falls and the integrator would keep
+* that drift. hold is high in reset, so a latch set by pre and cleared by
+* hold's fall or by enb keeps the switch off and charging in power-down.
+XMsp1    set1    holdb   vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsp2    set2    enb     set1    vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsp3    preset  presetb set2    vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsn1    preset  holdb   vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMsn2    preset  enb     vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMsn3    preset  presetb vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMrp1    reset1  pre     vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrp2    presetb preset  reset1  vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrn1    presetb pre     vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMrn2    presetb preset  vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ----------------------------------------------------------------------------
 *  Follower and replica
@@ -53,7 +68,7 @@ Xpreset  replica out     pre     preb    vdd     vss     bootsw
 * follower pair's mismatch.
 XMfollow vdd     out     follow  vss     sky130_fd_pr__nfet_01v8 w=10  l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ 1 uA at lock
 XRfollow1 follow fmid    vss     sky130_fd_pr__res_high_po w=0.35 l=99.5                              $ 100 kOhm
-XRfollow2 fmid   vss     vss     sky130_fd_pr__res_high_po w=0.35 l=99.5
+XRfollow2 fmid   ffoot   vss     sky130_fd_pr__res_high_po w=0.35 l=99.5
 XMrepsrc replica vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=4   l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 1 uA
 XMrep    replica replica repout  vss     sky130_fd_pr__nfet_01v8 w=10  l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
 XRrep1   repout  low     vss     sky130_fd_pr__res_high_po w=0.35 l=32.6                              $ 0.04 V above the assist tap
@@ -111,7 +126,12 @@ XMeninvp enable  enb     vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad
 XMeninvn enable  enb     vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMoffbn  ibn     enb     vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMoffbp  vbp     enable  vdd     vdd     sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMoffout out     enb     vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* The output is parked at vdd, not vss. At enable the preset then pulls it
+* down, and the step it couples through Cint lands on vref as a fall, which
+* the detector's followers answer at once. A rise would be left to the 2 uA
+* tail and take microseconds.
+XMoffout out     enable  vdd     vdd     sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMfoot   ffoot   enable  vss     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ follower off while parked high
 XMoffag  assist  enb     vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ----------------------------------------------------------------------------
@@ -124,6 +144,12 @@ Cw_replica replica vss 2f
 Cw_repout  repout  vss 2f
 Cw_low     low     vss 1f
 Cw_follow  follow  vss 2f
+Cw_ffoot   ffoot   vss 1f
+Cw_preset  preset  vss 2f
+Cw_presetb presetb vss 2f
+Cw_set1    set1    vss 1f
+Cw_set2    set2    vss 1f
+Cw_reset1  reset1  vss 1f
 Cw_tail    tail    vss 3f
 Cw_drainl  drainl  vss 2f
 Cw_drainr  drainr  vss 2f

@@ -11,7 +11,10 @@ The technique is successive integration of a square wave, as published in
 "Sinusoidal Signal Generation through Successive Integration" (Section III
 gives the seven-stage design). This macro carries it to 1.8 V with a faster
 amplitude loop, precharge switches at enable, and CMFB amplifiers on every
-stage.
+stage. Every stage's tail comes from a master current whose gm tracks the
+input frequency times a MIM capacitance, so each stage's gain at the tone
+rests on a capacitor ratio, and the loop only trims that master over 0.7 to
+1.4 of its value.
 
 ## 1. Block diagram
 
@@ -24,24 +27,25 @@ ip/, and the sequencer is SystemVerilog in rtl/.
  sq_in ──► sq_buf ──► S1 ──► S2 ─► S3 ─► S4 ─► S5 ─► S6 ──► S7 ──┬──► outp, outn
               │      slew    └────── integ, x5 ──────┘     out   │
               │ clk   ▲                  ▲                  ▲     ▼
-              ▼       └───── itail1..7 ──┴──────────────────┘   rms_det ◄── ref_ladder
-        liftone_seq          bias_gen ◄──── ictl ──── loop_amp ◄──┘  vsig, vref
-           │    │ pre, hold     ▲                        ▲
-           ▼    └───────────────┼────────────────────────┘
-       tone_valid             ibias
+              │ phi   └───── itail1..7 ──┴──────────────────┘   rms_det ◄── ref_ladder
+              ▼              bias_gen ◄─ itrim, isum ─► loop_amp ◄┘ vsig, vref  │ vsc
+        liftone_seq           ▲    ▲                        ▲                   │
+           │    │ pre, hold   │    └────────────────────────┼───────────────────┘
+           ▼    └─────────────┼─────────────────────────────┘
+       tone_valid           ibias
 ```
 
 | Block | Function |
 |---|---|
-| sq_buf | input gate (NAND with en), complementary drive for stage 1, clock for the sequencer |
+| sq_buf | input gate (NAND with en), complementary drive for stage 1, clock for the sequencer, non-overlapping phases for the master |
 | integ_slew | stage 1, an OTA driven past its slew rate into C1, making a 60 mVpp triangle |
-| integ | stages 2 to 6, unity-gain lossy integrators with their coupling networks and precharge switches |
-| integ_out | stage 7, the scaled output OTA with gain 3.3 into the receiver load |
+| integ | stages 2 to 6, unity-gain lossy integrators with their coupling networks and precharge switches (drawn) |
+| integ_out | stage 7, the scaled output OTA with gain 3.3 into the receiver load (drawn) |
 | rms_det | two source-coupled pairs, the tone against a DC reference |
-| ref_ladder | res_high_po string for the 200 mVpp reference, open while disabled |
-| loop_amp | folded-cascode integrator of the detector error, replica preset, hold, large-signal assist, control current |
-| bias_gen | 10 uA input mirror, vcm replica, tail mirrors from the control current, enable gating |
-| bootsw | bootstrapped nfet switch for nodes between 0.8 V and 1.3 V |
+| ref_ladder | res_high_po string for the 200 mVpp reference and stage 1's vsc, open while disabled |
+| loop_amp | telescopic op-amp with pfet inputs in an active RC integrator, source follower, trim steering pair, replica preset, hold, one-shot assist |
+| bias_gen | switched-capacitor constant-gm master, trim sum, stage 1's switched current, 10 uA input mirror, vcm replica, enable gating |
+| bootsw | bootstrapped nfet switch for nodes between 0.8 V and 1.3 V (drawn inside integ and integ_out) |
 | liftone_seq | wake-up sequencer: precharge, hold and tone_valid, counted in input cycles |
 
 ## 2. Results
@@ -90,8 +94,12 @@ make chain
 make test
 ```
 
-`make` builds the sequencer's Icarus image and its kit-cell netlist, and
-`make signoff` runs the whole sign-off, about 30 minutes on 8 cores.
+`make` builds the sequencer's Icarus image, its kit-cell netlist and the
+GDS of the drawn cells (build/layout), and `make signoff` runs the whole
+sign-off of the macro. Three more targets run sweeps outside CI and record
+them in doc/: `make mismatch` (60 chain samples at tt, doc/mismatch.rst),
+`make crossings` (the block benches and the chain at the five crossings of
+bench/crossings.toml, doc/crossings.rst) and `make layout-pictures`.
 
 ## 4. Tools
 
@@ -104,7 +112,8 @@ The project needs the following tools on the PATH.
 | Icarus Verilog | the sequencer's image and its testbench |
 | Yosys | synthesis of the sequencer to sky130_fd_sc_hd |
 | tclsh | the test runner and the synthesis script's netlist writer |
-| sky130A | device models and standard cells, under $PDK_ROOT |
+| Magic, Netgen, KLayout | the drawn cells, their DRC, extraction and LVS through signoff |
+| sky130A | device models, standard cells and Magic's device generators, under $PDK_ROOT |
 
 `.ci/run` installs what is missing from Debian's packages and runs the tests
 and `signoff run` on every configuration in signoff/. What is not met or not
@@ -119,4 +128,5 @@ built yet is listed in signoff/pending, which CI prints.
 | bench/ | ngspice benches and the measurement includes they share |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | test runner, the sequencer testbench and synthetic cases |
-| doc/ | design review table and design-failure notes |
+| layout/ | Magic Tcl scripts of the drawn cells and the script that draws their pictures |
+| doc/ | design review table, design-failure notes, sweep records and layout pictures |
