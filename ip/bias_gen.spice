@@ -148,8 +148,8 @@ XMOR  vo     oleft vss  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2
 XCO   vdd    vo   sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                      $ 3.2 pF, dominant pole
 XMX   vx     vo   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74   $ 4 uA, density of the core pfet
 XMI1  it1    vo   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16   $ 2 uA to stage 1
-XC1A  s1a    vss  sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2                                  $ 1.3 pF
-XC1B  s1b    vss  sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
+XC1A  s1a    vss  sky130_fd_pr__cap_mim_m3_1 w=31.9 l=31.9                                  $ 2.05 pF, triangle sized for the chain with the detector as its load
+XC1B  s1b    vss  sky130_fd_pr__cap_mim_m3_1 w=31.9 l=31.9
 XCX   vx     vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                      $ 1 pF, holds vx between dumps
 XS1A1 vx     phi1 s1a  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1A2 s1a    phi2 vss  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
