@@ -248,14 +248,78 @@ latched assist with its threshold 0.04 V below the replica reaches 5 % in
 27. Loop wound down at the first whole-chain run
 ================================================
 
-The first chain runs with the master bias and the new loop together (chain
-bench, tt, ss_cold and ff_hot, schematic with the drawn integrators) ended
-at 34, 22 and 38 mVpp, and the loop was still moving at 9 us. A run of the
-chain that printed the detector's nodes showed vref kicked to 2.48 V at
-enable through the op-amp's 1200 um2 input gate, and refcm kicked 0.35 V
-above vdd by the detector's 16 pF of coupling capacitors as the outputs
-rose. vref then fell at 0.27 V/us on its 2 uA tail and crossed vsig only at
-4.2 us, so the integrator wound the trim to its lower end. A pull-down on
-vref and vsig for about 0.25 us after pre rises, ending well before pre
-falls, and a ladder of 45 kOhm in place of 180 kOhm restore both within the
-precharge.
+This entry records the attempts at the second amplitude control in the
+whole chain (chain bench, schematic with integ and integ_out extracted).
+
+The first runs with the master bias and the new loop together ended at 34,
+22 and 38 mVpp at tt, ss_cold and ff_hot, with the trim at its lower end.
+A run of the chain that printed the detector's nodes showed vref kicked to
+2.48 V at enable through the op-amp's 1200 um2 input gate, and refcm
+kicked 0.35 V above vdd by the detector's 16 pF of coupling capacitors as
+the outputs rose. vref then fell at 0.27 V/us on its 2 uA tail and crossed
+vsig only at 4.2 us, so the integrator wound the trim down.
+
+In the second attempt vref and vsig were pulled down for about 0.25 us
+after pre rises, and the ladder went from 180 kOhm to 45 kOhm. The chain
+still ended at 35, 22 and 39 mVpp. vref now followed vsig, but the preset
+switch lifted the integrator output from vss to about 1 V as pre rose, and
+Cint carried that step onto the summing node and, through the zeroing
+switch, onto vref, which rose to 2.2 V again. refcm was also still 0.2 V
+high when pre fell, and the integrator kept that drift as a step of its
+output.
+
+In the third attempt the loop's output is parked at vdd in power-down, so
+the preset pulls it down and the step lands on vref as a fall that the
+detector's followers answer at once, and the preset is held by a latch from
+the rise of pre to the fall of hold, so the drift of vref and refcm before
+hold falls no longer reaches the integrator. tt and ff_hot then climbed
+from the preset (171 and 181 mVpp at 9 us, still rising), while ss_cold
+still wound down to 22 mVpp. The amplitude at the middle of the trim had
+fallen to about 0.55 of the schematic figure (110 mVpp at tt) with the
+detector's 1.4 pF a side on the outputs and the drawn integrators, so the
+loop climbed on its lower slew from the top of its trim.
+
+In the fourth attempt stage 1's switched capacitors were made 1.6 times
+larger, which raises the triangle and so the amplitude at the middle of the
+trim by the same factor. The result is the sign-off run that the README
+names. The wind-down at ss_cold is not explained yet.
+
+28. Bootstrapped switch slow to close when drawn
+================================================
+
+The drawn bootsw gave 415 kOhm at tt in the first extracted stage bench,
+and 3.4, 94.8 and 1.9 kOhm at tt, ss_cold and ff_hot after the tracks were
+reordered. Most of the lost boost came from the bench. Its 1 uA probe into
+the open switch drove pin b about 60 V high, and the step when the switch
+closed coupled onto the boosted gate through the b-to-gate wiring. The probe
+now starts after the switch closes. The drawn switch also moved pin b away
+from the gate wiring and got a 210 fF boost capacitor and a slower
+bottom-plate discharge (L = 1 um), which lowers the charge injected when it
+opens. It is now 1.11, 1.15 and 1.04 kOhm (stage bench, extracted).
+
+29. MIM top-plate metal counted as capacitance
+==============================================
+
+Magic counted the metal4 over each MIM's top plate as about 5 % more
+capacitance between the plates (73 fF on a 1.5 pF C2). The top plate now
+keeps its via3 and metal4 only on a strip at its left edge, drawn in the
+device cell after the generator.
+
+30. Gain margins lost to wiring
+===============================
+
+The first drawn integ gave a 2 MHz to 10 MHz gain ratio of 1.344 at
+ss_cold against 1.3, and the first drawn integ_out a gain of 2.92 at ff_hot
+against 2.97 (integ_gain and integ_out_gain benches, extracted). Long gate
+and output tracks added 45 to 95 fF a side. A compacted integ floorplan
+with gate tracks of 40 um, the coupling capacitors' bottom plates on the
+driving side, C3 trimmed from about 3.6 to 3.4 pF, and in integ a 42 kOhm
+coupling resistor in place of 50 kOhm give 1.23 and 3.02 there.
+
+31. Generator units and narrow tracks
+=====================================
+
+With ``units microns`` set, the kit's generators drew devices at the wrong
+scale, so the scripts return to default units around each generator call.
+Tracks of 0.3 um with 0.4 um via pads left notches that failed met3.2 in
+both DRC decks, so every track is 0.4 um wide.

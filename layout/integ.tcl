@@ -134,26 +134,7 @@ set x [expr {$x + 4.0}]
 set device [mos pfet $x [expr {$y_pfet + $w_cmload/2.0 + 0.5}] $w_cmload $l_cmload 1]
 wire $device cmgate {vdd cmgate}
 
-set w_finger [expr {2.0*$w_load/$nf_load}]
-set x [expr {$x + 4.0 + $nf_load*($l_load + 0.29)/2.0}]
-set device [mos pfet $x [expr {$y_pfet + $w_finger/2.0 + 0.5}] $w_finger $l_load $nf_load]
-set nets {}
-set k 0
-foreach column [dict get $device columns] {
-    if {$k % 2 == 0} {
-        lappend nets vdd
-    } else {
-        lappend nets [lindex {outp outn outn outp} [expr {($k/2) % 4}]]
-    }
-    incr k
-}
-wire $device cmgate $nets
-set x_load_right [dict get $device right]
-
-set y_ntap [expr {$y_pfet + $w_finger + 2.4}]
-ntap vdd [expr {$x_nfet + 2.5}] [expr {$x_load_right + 0.5}] $y_ntap right
-rect nwell [expr {$x_nfet - 0.5}] [expr {$y_pfet - 0.3}] \
-           [expr {$x_load_right + 1.0}] [expr {$y_ntap + 0.6}]
+set y_ntap [load_pair $x $x_nfet $y_pfet $w_load $l_load $nf_load]
 
 # ----------------------------------------------------------------------------
 #  Capacitors, the two sides mirrored
