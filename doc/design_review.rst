@@ -166,5 +166,6 @@ extracted, unless named otherwise.
        f Csc1 vsc with vsc from the ladder, trim bounded to 0.7 to 1.4 of
        the master and preset at its middle, crossover 150 kHz or more.
      - preset_error_pct printed by the chain bench at every corner and
-       crossing, bench/preset.spice, wake_amplitude at every corner and
+       crossing, bench/preset.spice (from bench/crossings.toml),
+       wake_amplitude at every corner and
        ``make crossings`` (doc/crossings.rst).
