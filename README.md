@@ -94,8 +94,9 @@ signoff/integ.toml` and `signoff/integ_out.toml`, SIGNOFF PASS each, in the
 same clean clone): integ's 2 MHz over 10 MHz gain is at most 1.23 and
 integ_out's gain at 10 MHz lies from 3.02 to 3.56 (limit 2.97 to 3.63),
 extracted. integ covers 14,568 um2 and integ_out 31,131 um2. The loop's net
-offset is 0.289 mV sigma over 20 samples (offset bench, tt, schematic, with
-the kit's threshold mismatch only). The amplitude, the wake-up error and the
+offset is 0.289 mV sigma over 20 samples (`signoff sim signoff/liftone.toml
+offset --corner tt --samples 20`, schematic, with the kit's threshold
+mismatch only). The amplitude, the wake-up error and the
 mismatch samples miss, because the loop moves the tone away from its preset
 after hold falls and at ss_cold winds its trim to the lower end. These rows,
 the master's settling at ss_cold, the model, the logic rows, the flow, the
