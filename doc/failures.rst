@@ -323,3 +323,26 @@ With ``units microns`` set, the kit's generators drew devices at the wrong
 scale, so the scripts return to default units around each generator call.
 Tracks of 0.3 um with 0.4 um via pads left notches that failed met3.2 in
 both DRC decks, so every track is 0.4 um wide.
+
+32. Detector common mode after enable
+=====================================
+
+The wind-down at ss_cold in entry 27 was traced with the detector's gate and
+output nodes saved (chain bench, schematic). The outputs were parked at vss
+and took about 1 us to rise to their common mode, because the CMFB loads
+could lift the 26 pF of the output nodes and the detector's coupling
+capacitors at only about 1.4 V/us. The coupling capacitors pushed that
+charge into refcm, which was still 0.13 V high at ss_cold when pre fell.
+The detector's coupling nodes then relaxed on their 50 kOhm resistors with
+about 0.7 us, while refp and refn followed the ladder at once. When hold
+fell, vsig stood 120 mV above vref at ss_cold and 32 mV at tt, against a
+detector full scale near 7 mV, so the loop drove its trim to the bottom and
+then climbed back at the detector's small negative full scale. At tt the
+same error, 4 mV at hold fall, was read as a fifth of the amplitude.
+
+integ_out now parks its outputs at vdd, where the detector's coupling nodes
+also sit in power-down, so both fall together at enable and the output tail
+pulls them down within about 0.4 us. The detector's coupling nodes stay
+tied to refcm until hold falls instead of pre. With both changes the
+amplitude at ss_cold is 196.7 mVpp and the error when tone_valid rises is
+3.1 % at tt and ss_cold (chain bench, schematic).

@@ -2,7 +2,7 @@
 *  integ_out.spice      output integrator, stage 7
 * ============================================================================
 
-.subckt integ_out vdd vss inp inn cmin outp outn itail vcm pre preb enb
+.subckt integ_out vdd vss inp inn cmin outp outn itail vcm pre preb en
 
 * ----------------------------------------------------------------------------
 *  Input coupling and precharge
@@ -53,7 +53,11 @@ XMcmdiode   cmgate  cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=8   l=0.5 
 * ----------------------------------------------------------------------------
 *  Output clamps
 * ----------------------------------------------------------------------------
-XMoffp      outp    enb     vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15        ad=0.29  as=0.29  pd=2.58   ps=2.58     $ outputs at vss while disabled
-XMoffn      outn    enb     vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15        ad=0.29  as=0.29  pd=2.58   ps=2.58
+* The outputs are parked at vdd, where the detector's coupling nodes also
+* sit in power-down. At enable both then fall together, and the output
+* tail pulls them down in well under the precharge. From vss the CMFB loads
+* took about 1 us to lift them, and the coupling caps kept dragging refcm.
+XMoffp      outp    en      vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15        ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMoffn      outn    en      vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15        ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 .ends integ_out

@@ -2,7 +2,7 @@
 *  rms_det.spice      source-coupled RMS detector and reference pair
 * ============================================================================
 
-.subckt rms_det vdd vss sigp sign refp refn refcm ibn vsig vref pre preb
+.subckt rms_det vdd vss sigp sign refp refn refcm ibn vsig vref pre preb hold holdb
 
 * ----------------------------------------------------------------------------
 *  Input coupling
@@ -13,8 +13,11 @@ XCcp    sigp    gatep   sky130_fd_pr__cap_mim_m3_1 w=63 l=63                   $
 XCcn    sign    gaten   sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 XRbp    gatep   refcm   vss sky130_fd_pr__res_high_po w=0.35 l=49.28           $ 50 kOhm, corner 0.33 MHz
 XRbn    gaten   refcm   vss sky130_fd_pr__res_high_po w=0.35 l=49.28
-Xprep   gatep   refcm   pre preb vdd vss bootsw
-Xpren   gaten   refcm   pre preb vdd vss bootsw
+* The coupling nodes stay on refcm until hold falls, not only until pre
+* falls. Left on the 50 kOhm resistors they settle with about 0.7 us, and a
+* few mV of common mode then reads as a fifth of the amplitude.
+Xprep   gatep   refcm   hold holdb vdd vss bootsw
+Xpren   gaten   refcm   hold holdb vdd vss bootsw
 
 * ----------------------------------------------------------------------------
 *  Signal and reference pairs

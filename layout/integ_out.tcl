@@ -45,7 +45,7 @@ load integ_out -silent
 # Each differential net lies between quiet ones, so that no track of one side
 # couples to its twin of the other side.
 set_tracks 1.0 1.2 {vss tail itail cmtail inp gatep vcm cmin pre gaten inn preb
-                    enb outp cmout cmdummy outn cmgate vdd}
+                    en outp cmout cmdummy outn cmgate vdd}
 
 # ----------------------------------------------------------------------------
 #  Coupling and sense resistors, mirrored about their centre
@@ -61,7 +61,7 @@ foreach {length upper lower} [list \
 }
 
 # ----------------------------------------------------------------------------
-#  nfets: mirror, tail, input pair, CMFB pair, output clamps
+#  nfets: mirror, tail, input pair, CMFB pair
 # ----------------------------------------------------------------------------
 # The input pair is four halves in ABBA order around the shared tail net.
 set x_nfet [expr {$x + 1.5}]
@@ -95,11 +95,6 @@ wire $device cmout {cmtail cmdummy}
 set device [nfet_next $w_cmpair $l_cmpair 1]
 wire $device vcm {cmtail cmgate}
 
-set device [nfet_next $w_clamp $l_clamp 1]
-wire $device enb {vss outp}
-set device [nfet_next $w_clamp $l_clamp 1]
-wire $device enb {vss outn}
-
 ptap vss [expr {$x_nfet - 0.5}] [expr {$x + 0.5}] -4.5
 
 # ----------------------------------------------------------------------------
@@ -119,7 +114,7 @@ foreach {node} {gatep gaten} {
 }
 
 # ----------------------------------------------------------------------------
-#  pfets: CMFB loads and the output loads
+#  pfets: CMFB loads, output clamps and the output loads
 # ----------------------------------------------------------------------------
 # The two loads share one gate and one source, so they are one device whose
 # drain columns alternate outp and outn in ABBA order.
@@ -131,6 +126,11 @@ set x [expr {$x + 4.5}]
 set w_finger [expr {$w_cmdiode/2.0}]
 set device [mos pfet $x [expr {$y_pfet + $w_finger/2.0 + 0.5}] $w_finger $l_cmload 2]
 wire $device cmgate {vdd cmgate vdd}
+foreach node {outp outn} {
+    set x [expr {$x + 3.0}]
+    set device [mos pfet $x [expr {$y_pfet + $w_clamp/2.0 + 0.5}] $w_clamp $l_clamp 1]
+    wire $device en [list vdd $node]
+}
 
 set y_ntap [load_pair $x $x_nfet $y_pfet $w_load $l_load $nf_load]
 
@@ -154,7 +154,7 @@ draw_tracks
 # ----------------------------------------------------------------------------
 #  Port labels and output
 # ----------------------------------------------------------------------------
-foreach net {vdd vss inp inn cmin outp outn itail vcm pre preb enb} {
+foreach net {vdd vss inp inn cmin outp outn itail vcm pre preb en} {
     port $net m3 [expr {[lindex $span($net) 0] - 0.6}] $track($net)
 }
 
