@@ -346,3 +346,26 @@ pulls them down within about 0.4 us. The detector's coupling nodes stay
 tied to refcm until hold falls instead of pre. With both changes the
 amplitude at ss_cold is 196.7 mVpp and the error when tone_valid rises is
 3.1 % at tt and ss_cold (chain bench, schematic).
+
+33. Extracted runs slowed by narrow fingers
+===========================================
+
+Magic extracts one transistor per finger, and integ_out came out with 203
+of them, 112 in the tail alone, so the chain ran about twice as long as on
+the schematics. The bias mirror (diode, cmtail, bleed and tail) is now built
+from 8 um fingers, the output loads from 8.5 um fingers and the CMFB diode
+from one 8 um finger, which leaves 93 transistors. The loads cannot use the
+diode's own finger, because a width that divides 8 um and splits 68 um a
+side into an even count is 2 um or less, so they share its width bin (7 um
+and wider) instead.
+
+A first cut also drew the input pair in 10 um fingers. Its gain at 10 MHz
+then spread from 3.16 at ff_hot to 3.81 at ss_cold, a ratio of 1.21 against
+1.18 before, because the kit's widest bin moves more over the corners. The
+pair keeps its 2 um fingers. The shorter tracks still raised the gain by
+about 2 %, so C3 was trimmed from 3.4 to 3.5 pF, which gives 3.03 to 3.56
+(integ_out_gain bench, extracted).
+
+integ keeps its fingers. Its 2 um tail diode and 4 um CMFB diode set the
+unit widths, and its loads need an even count of fingers a side.
+

@@ -24,10 +24,10 @@ XMcmtail    cmtail  itail   vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=1   
 * ----------------------------------------------------------------------------
 *  Input pair and loads
 * ----------------------------------------------------------------------------
-XMinp       outn    gatep   tail    vss     sky130_fd_pr__nfet_01v8 w=2   l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58    $ gm 125 uA/V at 17.5 uA, Vov 0.24
-XMinn       outp    gaten   tail    vss     sky130_fd_pr__nfet_01v8 w=2   l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMloadp     outp    cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=28  l=0.5  nf=7  ad=4.64 as=4.64 pd=34.32 ps=34.32   $ x7 of the CMFB diode
-XMloadn     outn    cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=28  l=0.5  nf=7  ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMinp       outn    gatep   tail    vss     sky130_fd_pr__nfet_01v8 w=2   l=1    nf=2  ad=0.58 as=0.58 pd=5.16  ps=5.16    $ gm 125 uA/V at 17.5 uA, Vov 0.24
+XMinn       outp    gaten   tail    vss     sky130_fd_pr__nfet_01v8 w=2   l=1    nf=2  ad=0.58 as=0.58 pd=5.16  ps=5.16
+XMloadp     outp    cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=28  l=0.5  nf=8  ad=4.06 as=4.57 pd=30.32 ps=34.11   $ x7 of the CMFB diode
+XMloadn     outn    cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=28  l=0.5  nf=8  ad=4.06 as=4.57 pd=30.32 ps=34.11
 
 * ----------------------------------------------------------------------------
 *  Output network

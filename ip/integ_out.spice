@@ -17,30 +17,30 @@ Xpren       gaten   cmin    pre     preb    vdd     vss     bootsw
 * ----------------------------------------------------------------------------
 *  Bias mirror
 * ----------------------------------------------------------------------------
-XMdiode     itail   itail   vss     vss     sky130_fd_pr__nfet_01v8 w=8   l=1    nf=4   ad=1.16  as=1.74  pd=9.16   ps=13.74    $ 10 uA reference
-XMtail      tail    itail   vss     vss     sky130_fd_pr__nfet_01v8 w=224 l=1    nf=112 ad=32.48 as=33.06 pd=256.48 ps=261.06   $ x26 in effect, 260 uA
-XMcmtail    cmtail  itail   vss     vss     sky130_fd_pr__nfet_01v8 w=8   l=1    nf=4   ad=1.16  as=1.74  pd=9.16   ps=13.74    $ 10 uA
-XMbleed     cmgate  itail   vss     vss     sky130_fd_pr__nfet_01v8 w=8   l=1    nf=4   ad=1.16  as=1.74  pd=9.16   ps=13.74    $ lowers the CMFB loop gain
+XMdiode     itail   itail   vss     vss     sky130_fd_pr__nfet_01v8 w=8   l=1           ad=2.32  as=2.32  pd=16.58  ps=16.58    $ 10 uA reference
+XMtail      tail    itail   vss     vss     sky130_fd_pr__nfet_01v8 w=224 l=1    nf=28  ad=32.48 as=34.80 pd=232.12 ps=248.70   $ x26 in effect, 260 uA
+XMcmtail    cmtail  itail   vss     vss     sky130_fd_pr__nfet_01v8 w=8   l=1           ad=2.32  as=2.32  pd=16.58  ps=16.58    $ 10 uA
+XMbleed     cmgate  itail   vss     vss     sky130_fd_pr__nfet_01v8 w=8   l=1           ad=2.32  as=2.32  pd=16.58  ps=16.58    $ lowers the CMFB loop gain
 
 * ----------------------------------------------------------------------------
 *  Input pair and loads
 * ----------------------------------------------------------------------------
-XMinp       outn    gatep   tail    vss     sky130_fd_pr__nfet_01v8 w=20  l=0.5  nf=10  ad=2.90  as=3.48  pd=22.90  ps=27.48    $ gm 1.45 mA/V at 130 uA, short for little Cgs
-XMinn       outp    gaten   tail    vss     sky130_fd_pr__nfet_01v8 w=20  l=0.5  nf=10  ad=2.90  as=3.48  pd=22.90  ps=27.48
-XMloadp     outp    cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=68  l=0.5  nf=17  ad=10.44 as=10.44 pd=77.22  ps=77.22    $ x8.5 of the CMFB diode
-XMloadn     outn    cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=68  l=0.5  nf=17  ad=10.44 as=10.44 pd=77.22  ps=77.22
+XMinp       outn    gatep   tail    vss     sky130_fd_pr__nfet_01v8 w=20  l=0.5  nf=10  ad=3.48  as=3.48  pd=27.48  ps=27.48    $ gm 1.45 mA/V at 130 uA, short for little Cgs
+XMinn       outp    gaten   tail    vss     sky130_fd_pr__nfet_01v8 w=20  l=0.5  nf=10  ad=3.48  as=3.48  pd=27.48  ps=27.48
+XMloadp     outp    cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=68  l=0.5  nf=8   ad=9.86  as=11.09 pd=70.32  ps=79.11    $ x8.5 of the CMFB diode, in its width bin
+XMloadn     outn    cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=68  l=0.5  nf=8   ad=9.86  as=11.09 pd=70.32  ps=79.11
 
 * ----------------------------------------------------------------------------
 *  Output network
 * ----------------------------------------------------------------------------
 XRsp        outp    cmout   vss     sky130_fd_pr__res_high_po w=0.35 l=49.2                                     $ 50 kOhm, light against the 5 kOhm load
 XRsn        outn    cmout   vss     sky130_fd_pr__res_high_po w=0.35 l=49.2
-XC3p1       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=23.7 l=23.7                                            $ C3 3.4 pF in three parts, gain 3.3 as drawn
-XC3p2       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=25.0 l=25.0
-XC3p3       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=25.0 l=25.0
-XC3n1       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=25.0 l=25.0
-XC3n2       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=25.0 l=25.0
-XC3n3       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=25.0 l=25.0
+XC3p1       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=24.2 l=24.2                                            $ C3 3.5 pF in three parts, gain 3.3 as drawn
+XC3p2       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+XC3p3       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+XC3n1       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+XC3n2       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+XC3n3       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 
 * ----------------------------------------------------------------------------
 *  Common-mode feedback
@@ -48,7 +48,7 @@ XC3n3       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=25.0 l=25.0
 XMcmsense   cmdummy cmout   cmtail  vss     sky130_fd_pr__nfet_01v8 w=2   l=0.25        ad=0.58  as=0.58  pd=4.58   ps=4.58     $ short channel for a high Vgs
 XMcmref     cmgate  vcm     cmtail  vss     sky130_fd_pr__nfet_01v8 w=2   l=0.25        ad=0.58  as=0.58  pd=4.58   ps=4.58
 XMcmdummy   cmdummy cmdummy vdd     vdd     sky130_fd_pr__pfet_01v8 w=4   l=0.5         ad=1.16  as=1.16  pd=8.58   ps=8.58     $ matches the pair's drain voltages
-XMcmdiode   cmgate  cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=8   l=0.5  nf=2   ad=1.16  as=2.32  pd=8.58   ps=17.16    $ 15 uA at balance
+XMcmdiode   cmgate  cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=8   l=0.5         ad=2.32  as=2.32  pd=16.58  ps=16.58    $ 15 uA at balance
 
 * ----------------------------------------------------------------------------
 *  Output clamps

@@ -6,24 +6,24 @@
 #  Sizes from ip/integ_out.spice (um)
 # ----------------------------------------------------------------------------
 set cap_couple      22.2
-set cap_out_p       {23.7 25.0 25.0}
-set cap_out_n       {25.0 25.0 25.0}
+set cap_out_p       {24.2 25.5 25.5}
+set cap_out_n       {25.5 25.5 25.5}
 set res_couple      49.2
 set res_sense       49.2
 
-set w_mirror        2
+set w_mirror        8
 set l_mirror        1
-set nf_diode        4
-set nf_tail         112
-set nf_cmtail       4
-set nf_bleed        4
+set nf_diode        1
+set nf_tail         28
+set nf_cmtail       1
+set nf_bleed        1
 
 set w_pair          20
 set nf_pair         10
 set l_pair          0.5
 set w_load          68
 set l_load          0.5
-set nf_load         32
+set nf_load         16
 set w_cmpair        2
 set l_cmpair        0.25
 set w_cmdummy       4
@@ -95,7 +95,8 @@ wire $device cmout {cmtail cmdummy}
 set device [nfet_next $w_cmpair $l_cmpair 1]
 wire $device vcm {cmtail cmgate}
 
-ptap vss [expr {$x_nfet - 0.5}] [expr {$x + 0.5}] -4.5
+set y_ptap [expr {-max($w_mirror, $w_finger) - 2.5}]
+ptap vss [expr {$x_nfet - 0.5}] [expr {$x + 0.5}] $y_ptap
 
 # ----------------------------------------------------------------------------
 #  Precharge switches
@@ -123,9 +124,8 @@ set x [expr {$x_nfet + 2.0}]
 set device [mos pfet $x [expr {$y_pfet + $w_cmdummy/2.0 + 0.5}] $w_cmdummy $l_cmload 1]
 wire $device cmdummy {vdd cmdummy}
 set x [expr {$x + 4.5}]
-set w_finger [expr {$w_cmdiode/2.0}]
-set device [mos pfet $x [expr {$y_pfet + $w_finger/2.0 + 0.5}] $w_finger $l_cmload 2]
-wire $device cmgate {vdd cmgate vdd}
+set device [mos pfet $x [expr {$y_pfet + $w_cmdiode/2.0 + 0.5}] $w_cmdiode $l_cmload 1]
+wire $device cmgate {vdd cmgate}
 foreach node {outp outn} {
     set x [expr {$x + 3.0}]
     set device [mos pfet $x [expr {$y_pfet + $w_clamp/2.0 + 0.5}] $w_clamp $l_clamp 1]

@@ -90,10 +90,10 @@ one corner.
 The power-down figure comes from `signoff sim signoff/liftone.toml powerdown`
 on the same netlists.
 The drawn integrators pass their own configurations (`signoff run
-signoff/integ.toml` and `signoff/integ_out.toml`, SIGNOFF PASS each, in the
-same clean clone): integ's 2 MHz over 10 MHz gain is at most 1.23 and
-integ_out's gain at 10 MHz lies from 3.02 to 3.56 (limit 2.97 to 3.63),
-extracted. integ covers 14,568 um2 and integ_out 31,131 um2. The loop's net
+signoff/integ.toml` and `signoff/integ_out.toml`, SIGNOFF PASS each):
+integ's 2 MHz over 10 MHz gain is at most 1.23 and integ_out's gain at
+10 MHz lies from 3.03 to 3.56 (limit 2.97 to 3.63), extracted. integ covers
+14,568 um2 and integ_out 26,528 um2. The loop's net
 offset is 0.289 mV sigma over 20 samples (`signoff sim signoff/liftone.toml
 offset --corner tt --samples 20`, schematic, with the kit's threshold
 mismatch only). The amplitude, the wake-up error and the
