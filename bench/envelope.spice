@@ -3,7 +3,7 @@
 * ============================================================================
 * Included after a run. It reads v(outp), v(outn), v(en), v(tone_valid),
 * v(vdd) and the current of the source vdd, with sq_in starting its first
-* cycle at t = 0 and a maximum step of 0.2 ns or 1 ns. The bench sets the
+* cycle at t = 0 and a maximum step of 1 ns or less. The bench sets the
 * variables record_end and grid_step first. A record that stops short of
 * record_end sets record_ok to 0, because a failed transient still hands its
 * partial record to the scripts that follow. settle.spice then judges one

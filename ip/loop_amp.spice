@@ -38,7 +38,7 @@ XMldr    sourcer diode   vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=20  ad=
 * which in weak inversion would add a third 1/T factor to the loop gain.
 XRint1   inp     rmid    vss     sky130_fd_pr__res_high_po w=0.35 l=42.4                              $ 2 x 43 kOhm
 XRint2   rmid    rin     vss     sky130_fd_pr__res_high_po w=0.35 l=42.4
-XCint    sum     out     sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                   $ 1 pF, crossover 175 kHz at tt
+XCint    sum     out     sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6                               $ 0.5 pF, settles the loop well before tone_valid
 XMrun    rin     holdb   sum     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * While the preset is on the summing node is tied to vref, so the op-amp
 * sees no input and does not fight the preset switch on its output. While
