@@ -46,14 +46,16 @@ chain: all
 # ----------------------------------------------------------------------------
 #  Recorded sweeps, outside CI
 # ----------------------------------------------------------------------------
-# 60 mismatch samples of the chain at tt, summarised in doc/mismatch.rst
+# 60 mismatch samples of the chain at tt, summarised in doc/mismatch.rst.
+# A sample that misses a row is recorded there, and bench/mismatch.tcl fails
+# on a sample whose amplitude or HD2 is missing or unreadable.
 MISMATCH_SAMPLES := 60
 MISMATCH_NETLIST := schematic and extracted-core
 CORES            := $(shell nproc)
 
 mismatch: all
 	signoff sim $(SIGNOFF_CONFIG) chain --corner tt --samples $(MISMATCH_SAMPLES) \
-	    -j $(CORES) --out build/mismatch > build/mismatch.log 2>&1 || (cat build/mismatch.log; exit 1)
+	    -j $(CORES) --out build/mismatch > build/mismatch.log 2>&1 || true
 	cat build/mismatch.log
 	tclsh bench/mismatch.tcl build/mismatch/spec/chain \
 	    "make mismatch ($(MISMATCH_SAMPLES) samples)" "$(MISMATCH_NETLIST)" \
@@ -61,16 +63,20 @@ mismatch: all
 
 # Block benches and the chain at each crossing, one signoff sim a corner
 CROSSINGS_CONFIG  := bench/crossings.toml
-CROSSINGS         := $(shell sed -n 's/^name *= *"\([a-z0-9_]*\)".*/\1/p' $(CROSSINGS_CONFIG))
+CROSSINGS         := $(shell awk '/^\[\[/ {corner = ($$1 == "[[corner]]")} \
+                         corner && $$1 == "name" {gsub(/"/, "", $$3); print $$3}' $(CROSSINGS_CONFIG))
 CROSSINGS_BENCHES := stage cmfb master loop startup chain
 
 crossings: $(CROSSINGS:%=build/crossings/%.log)
 	tclsh bench/crossings.tcl build/crossings "make crossings" doc/crossings.rst $(CROSSINGS)
 
+# signoff sim exits 1 when a row misses, which a crossing is run to record.
+# bench/crossings.tcl fails on a bench that printed an error or no figure.
 build/crossings/%.log: all
 	@mkdir -p build/crossings
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $* --samples 0 \
-	    -j 2 --out build/crossings/$* > $@.part 2>&1; status=$$?; mv $@.part $@; exit $$status
+	    -j 2 --out build/crossings/$* > $@.part 2>&1 || true
+	mv $@.part $@
 
 clean:
 	rm -rf build

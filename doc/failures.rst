@@ -345,7 +345,11 @@ also sit in power-down, so both fall together at enable and the output tail
 pulls them down within about 0.4 us. The detector's coupling nodes stay
 tied to refcm until hold falls instead of pre. With both changes the
 amplitude at ss_cold is 196.7 mVpp and the error when tone_valid rises is
-3.1 % at tt and ss_cold (chain bench, schematic).
+3.1 % at tt and ss_cold (chain bench, schematic). On the extracted core the
+same design gave 203.0, 196.1 and 211.1 mVpp at tt, ss_cold and ff_hot,
+with errors at tone_valid of 0.3, 0.0 and 5.0 % (chain bench with the loop
+nodes saved, 0.5 ns step). This is the fifth attempt of entry 27, and the
+first that holds the amplitude at every corner.
 
 33. Extracted runs slowed by narrow fingers
 ===========================================
@@ -369,3 +373,44 @@ about 2 %, so C3 was trimmed from 3.4 to 3.5 pF, which gives 3.03 to 3.56
 integ keeps its fingers. Its 2 um tail diode and 4 um CMFB diode set the
 unit widths, and its loads need an even count of fingers a side.
 
+
+34. Loop too slow from a low preset at ff_hot
+=============================================
+
+With the common mode mended, the preset left the tone 11, 19 and 22 % below
+final at tt, ss_cold and ff_hot, and at ff_hot the loop took 2.5 us to
+bring it within 5 % (chain bench with the loop nodes saved, extracted core).
+Halving Cint to 0.5 pF doubles the loop's integrator constant. It gives
+0.8, 2.6 and 0.4 % at tone_valid, and the loop bench's overshoot falls
+from 1.6 % to 0.4 % at ss_cold and ff_hot. A stage-1 capacitor 12 % larger,
+tried at the same time to centre the preset, made the tone overshoot above
+final after hold falls at ss_cold, where the loop comes down slowly, and was
+not kept.
+
+The error that remains at tone_valid comes from the release itself. While
+the preset is on, the op-amp drives about 1 uA into the replica through the
+preset switch and holds it about 40 mV above its own level. When hold falls
+the replica, which is also the steering pair's reference, drops back, so the
+trim steps up and the tone rises 5 to 9 % above final before the loop
+brings it down.
+
+35. Start-up from the rails
+===========================
+
+From the control node clamped at vss the tone reached 5 % of final 6.7 us
+after release at ss_cold, and from vdd 6.8 us (startup bench with the loop
+nodes saved, extracted core, Cint 0.5 pF). Both are over the 5 us of the
+startup row, as in entry 27.
+
+From vss the assist never fired. The bench's clamp also pulls the replica
+to vss through the preset switch, so the comparator's tap is at vss too,
+and at release the comparator reads the follower as above its tap and
+clears the arming latch before the replica recovers. The loop then climbed
+on the detector's negative full scale of about 8 mV. From vdd the
+detector's error saturates near +7 mV as well, and the control crosses
+about 0.2 V of steering dead zone before the amplitude starts to fall.
+
+Two changes are left for the loop: enabling the latch's clear path about
+0.3 us after hold falls, so that the replica has recovered when the
+comparator is read, and a matching one-shot that pushes the control down
+while the follower is above a tap over the replica.

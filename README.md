@@ -50,57 +50,47 @@ ip/, and the sequencer is SystemVerilog in rtl/.
 
 ## 2. Results
 
-The figures below come from the sign-off run of the second amplitude
-control on a clean clone (`signoff run signoff/liftone.toml`, commit
-30896b7), which was stopped after its first wave of chain runs, the block
-benches and five of the 20 mismatch samples, because one chain run with the
-extracted core takes about 25 minutes when eight share the machine. Every
-block is a schematic (transistors with junction areas and estimated wire
-loads) except integ, integ_out and the bootsw inside them, which are
-extracted from their layout (capacitance only). Each row is judged at tt
-(1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistors and capacitors)
-and ff_hot (ff, 1.89 V, 85 C, low resistors and capacitors) unless it names
-one corner.
+The figures below come from single-bench runs of the final netlists
+(`signoff sim signoff/liftone.toml BENCH --corner C`) and from the recorded
+sweeps, as the Run column says. Every block is a schematic (transistors with
+junction areas and estimated wire loads) except integ, integ_out and the
+bootsw inside them, which are extracted from their layout (capacitance
+only). Each row is judged at tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C,
+high resistors and capacitors) and ff_hot (ff, 1.89 V, 85 C, low resistors
+and capacitors) unless it names one corner. The chain figures at tt are the
+nominal run of `make mismatch`, which is the same bench and corner.
 
-| Figure | Limit | Worst | At | Range over the corners | Bench | Source |
+| Figure | Limit | Worst | At | Range over the corners | Run | Source |
 |---|---|---|---|---|---|---|
-| Amplitude at typical (mVpp) | 170 to 230 | 195.1 | tt | | chain | schematic, extracted core |
-| Amplitude (mVpp) | 170 to 230 | 34.4 | ss_cold | 34.4 to 210.0, missed | chain | schematic, extracted core |
-| HD3 (dBc) | -40 | -57.3 | tt | -65.5 to -57.3 | chain | schematic, extracted core |
-| HD3 at typical, stretch (dBc) | -48 | -57.3 | tt | | chain | schematic, extracted core |
-| HD2, worst of the first 5 mismatch samples (dBc) | -45 | -51.1 | tt | -69.3 to -51.1 | chain | schematic, extracted core |
-| Enable to tone_valid (us) | 5 | 4.30 | ss_cold | 4.30 to 4.30 | chain | schematic, extracted core |
-| Amplitude error at tone_valid (%) | 5 | 49.6 | tt | 1.6 to 49.6, missed | chain | schematic, extracted core |
-| Enable to 5 % of final, stretch (us) | 2 | 7.70 | tt | 2.40 to 7.70, missed | chain | schematic, extracted core |
-| Supply power (mW) | 1.2 | 1.167 | tt | | chain | schematic, extracted core |
-| Amplitude of the first 5 mismatch samples (mVpp) | 178.9 to 219 | 149.6 | tt | 149.6 to 204.5, missed | chain | schematic, extracted core |
-| Tail Vds at ss_cold (V) | 0.2 min | 0.245 | ss_cold | | chain | schematic, extracted core |
-| CMFB phase margin, worst OTA (deg) | 60 min | 66.3 | ff_hot | 66.3 to 95.1 | cmfb | schematic, extracted core |
-| Linear stage, 2 MHz gain over 10 MHz gain | 1.3 | 1.225 | ss_cold | 0.840 to 1.225 | stage | extracted |
-| Precharge switch on-resistance (kOhm) | 5 | 1.15 | ss_cold | 1.04 to 1.15 | stage | extracted |
-| Master ripple at 10 MHz (%) | 0.8 | 0.0025 | ss_cold | | master | schematic |
-| Master ripple at 20 MHz (%) | 1.8 | 0.013 | ff_hot | | master | schematic |
-| Master within 1 % of final (us) | 1.0 | 1.6 | ss_cold | 0.5 to 1.6, missed | master | schematic |
-| Master tail at the middle of the trim (uA) | 20 to 45 | 24.9 | ss_cold | 24.9 to 37.1 | master | schematic |
-| Op-amp input and tail headroom at ss_cold (V) | 0.1 min | 0.176 | ss_cold | | opamp | schematic |
-| Power-down current (uA) | 1 | 0.483 | ff_hot | | powerdown | schematic, extracted core |
-| Loop overshoot after a reference step (%) | 10 | 6.46 | ss_cold | 1.02 to 6.46 | loop | schematic, extracted core |
-| Loop from either rail to 5 % of final (us) | 5 | 6.89 | ss_cold | 0.49 to 6.89, missed | startup | schematic, extracted core |
+| Amplitude (mVpp) | 170 to 230 | 196.1 | ss_cold | 196.1 to 211.9 | chain at each corner | schematic, extracted core |
+| HD3 (dBc) | -40 | -56.5 | ss_cold | -65.1 to -56.5 | chain at each corner | schematic, extracted core |
+| HD3 at typical, stretch (dBc) | -48 | -58.5 | tt | | make mismatch, nominal | schematic, extracted core |
+| HD2, worst of 20 mismatch samples (dBc) | -45 | -61.2 | tt | -81.1 to -61.2 | make mismatch (20 samples) | schematic, extracted core |
+| Amplitude of 20 mismatch samples (mVpp) | 178.9 to 219 | 213.2 | tt | 195.6 to 213.2, sigma 2.30 % | make mismatch (20 samples) | schematic, extracted core |
+| Enable to tone_valid (us) | 5 | 4.30 | every corner | | chain at each corner | schematic, extracted core |
+| Amplitude error at tone_valid (%) | 5 | 2.73 | ss_cold | 0.08 to 2.73 | chain at each corner | schematic, extracted core |
+| Enable to 5 % of final, stretch (us) | 2 | 3.80 | ss_cold | 2.10 to 3.80, missed | chain at each corner | schematic, extracted core |
+| Supply power (mW) | 1.2 | 1.188 | tt | | make mismatch, nominal | schematic, extracted core |
+| Tail Vds at ss_cold (V) | 0.2 min | 0.203 | ss_cold | | chain at ss_cold | schematic, extracted core |
+| Loop from either rail to 5 % of final (us) | 5 | 6.8 | ss_cold | 5.6 to 6.8, missed | startup at tt and ss_cold | schematic, extracted core |
 
-The power-down figure comes from `signoff sim signoff/liftone.toml powerdown`
-on the same netlists.
-The drawn integrators pass their own configurations (`signoff run
-signoff/integ.toml` and `signoff/integ_out.toml`, SIGNOFF PASS each):
-integ's 2 MHz over 10 MHz gain is at most 1.23 and integ_out's gain at
-10 MHz lies from 3.03 to 3.56 (limit 2.97 to 3.63), extracted. integ covers
-14,568 um2 and integ_out 26,528 um2. The loop's net
-offset is 0.289 mV sigma over 20 samples (`signoff sim signoff/liftone.toml
-offset --corner tt --samples 20`, schematic, with the kit's threshold
-mismatch only). The amplitude, the wake-up error and the
-mismatch samples miss, because the loop moves the tone away from its preset
-after hold falls and at ss_cold winds its trim to the lower end. These rows,
-the master's settling at ss_cold, the model, the logic rows, the flow, the
-crossings and the 60-sample mismatch run are open, as signoff/pending lists.
+The chain records to 7.5 us with a 0.5 ns step. Across the five crossings
+(`make crossings`, doc/crossings.rst) the amplitude stays within 191.8 to
+208.0 mVpp and the error at tone_valid within 2.5 %. There the stage tails
+keep only 0.168 V with resistors low and capacitors high, the power reaches
+1.48 mW, and the loop takes up to 6.5 us from a rail. The drawn integrators
+pass their own configurations (`signoff run signoff/integ.toml` and
+`signoff/integ_out.toml`, SIGNOFF PASS each): integ's 2 MHz over 10 MHz
+gain is at most 1.23 and integ_out's gain at 10 MHz lies from 3.03 to 3.56
+(limit 2.97 to 3.63), extracted. integ covers 14,568 um2 and integ_out
+26,528 um2. The loop's net offset is 0.289 mV sigma over 20 samples
+(`signoff sim signoff/liftone.toml offset --corner tt --samples 20`,
+schematic, with the kit's threshold mismatch only). The CMFB, stage,
+master, op-amp, power-down and loop-overshoot rows are judged by `signoff
+run` on the same netlists. The start-up from the rails, the master's
+settling, the model, the logic rows, the flow, the misses at the crossings
+and the rest of the 60-sample mismatch run are open, as signoff/pending
+lists.
 
 ## 3. Use
 
@@ -116,7 +106,7 @@ make test
 `make` builds the sequencer's Icarus image, its kit-cell netlist and the
 GDS of the drawn cells (build/layout), and `make signoff` runs the whole
 sign-off of the macro. Three more targets run sweeps outside CI and record
-them in doc/: `make mismatch` (60 chain samples at tt, doc/mismatch.rst),
+them in doc/: `make mismatch` (60 chain samples at tt by default, doc/mismatch.rst),
 `make crossings` (the block benches and the chain at the five crossings of
 bench/crossings.toml, doc/crossings.rst) and `make layout-pictures`. The
 design benches preset (the chain with the loop held at the middle of its
