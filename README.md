@@ -50,29 +50,40 @@ ip/, and the sequencer is SystemVerilog in rtl/.
 
 ## 2. Results
 
-The figures below come from single-bench runs of the final netlists
-(`signoff sim signoff/liftone.toml BENCH --corner C`) and from the recorded
-sweeps, as the Run column says. Every block is a schematic (transistors with
-junction areas and estimated wire loads) except integ, integ_out and the
-bootsw inside them, which are extracted from their layout (capacitance
-only). Each row is judged at tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C,
-high resistors and capacitors) and ff_hot (ff, 1.89 V, 85 C, low resistors
-and capacitors) unless it names one corner. The chain figures at tt are the
-nominal run of `make mismatch`, which is the same bench and corner.
+The figures below come from the sign-off run of commit 6c2c226 on a clean clone
+(`.ci/run`, which runs `signoff run signoff/liftone.toml`, 48 minutes on 8
+cores, verdict SIGNOFF OPEN), unless the Run column names a recorded sweep.
+Every block is a schematic (transistors with junction areas and estimated
+wire loads) except integ, integ_out and the bootsw inside them, which are
+extracted from their layout (capacitance only). Each row is judged at tt
+(1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistors and capacitors)
+and ff_hot (ff, 1.89 V, 85 C, low resistors and capacitors) unless it names
+one corner.
 
 | Figure | Limit | Worst | At | Range over the corners | Run | Source |
 |---|---|---|---|---|---|---|
-| Amplitude (mVpp) | 170 to 230 | 196.1 | ss_cold | 196.1 to 211.9 | chain at each corner | schematic, extracted core |
-| HD3 (dBc) | -40 | -56.5 | ss_cold | -65.1 to -56.5 | chain at each corner | schematic, extracted core |
-| HD3 at typical, stretch (dBc) | -48 | -58.5 | tt | | make mismatch, nominal | schematic, extracted core |
-| HD2, worst of 20 mismatch samples (dBc) | -45 | -61.2 | tt | -81.1 to -61.2 | make mismatch (20 samples) | schematic, extracted core |
-| Amplitude of 20 mismatch samples (mVpp) | 178.9 to 219 | 213.2 | tt | 195.6 to 213.2, sigma 2.30 % | make mismatch (20 samples) | schematic, extracted core |
-| Enable to tone_valid (us) | 5 | 4.30 | every corner | | chain at each corner | schematic, extracted core |
-| Amplitude error at tone_valid (%) | 5 | 2.73 | ss_cold | 0.08 to 2.73 | chain at each corner | schematic, extracted core |
-| Enable to 5 % of final, stretch (us) | 2 | 3.80 | ss_cold | 2.10 to 3.80, missed | chain at each corner | schematic, extracted core |
-| Supply power (mW) | 1.2 | 1.188 | tt | | make mismatch, nominal | schematic, extracted core |
-| Tail Vds at ss_cold (V) | 0.2 min | 0.203 | ss_cold | | chain at ss_cold | schematic, extracted core |
-| Loop from either rail to 5 % of final (us) | 5 | 6.8 | ss_cold | 5.6 to 6.8, missed | startup at tt and ss_cold | schematic, extracted core |
+| Amplitude (mVpp) | 170 to 230 | 211.9 | ff_hot | 196.1 to 211.9 | sign-off, chain | schematic, extracted core |
+| HD3 (dBc) | -40 | -56.5 | ss_cold | -65.1 to -56.5 | sign-off, chain | schematic, extracted core |
+| HD3 at typical, stretch (dBc) | -48 | -58.5 | tt | | sign-off, chain | schematic, extracted core |
+| HD2, worst of 20 mismatch samples (dBc) | -45 | -61.2 | tt | -81.1 to -61.2 | sign-off, chain | schematic, extracted core |
+| Amplitude of 20 mismatch samples (mVpp) | 178.9 to 219 | 213.2 | tt | 195.6 to 213.2, sigma 2.30 % | sign-off, chain; make mismatch (20 samples) | schematic, extracted core |
+| Enable to tone_valid (us) | 5 | 4.30 | ss_cold | 4.30 to 4.30 | sign-off, chain | schematic, extracted core |
+| Amplitude error at tone_valid (%) | 5 | 2.73 | ss_cold | 0.08 to 2.73 | sign-off, chain | schematic, extracted core |
+| Enable to 5 % of final, stretch (us) | 2 | 3.80 | ss_cold | 2.10 to 3.80, missed | sign-off, chain | schematic, extracted core |
+| Supply power (mW) | 1.2 | 1.188 | tt | | sign-off, chain | schematic, extracted core |
+| Tail Vds at ss_cold (V) | 0.2 min | 0.203 | ss_cold | | sign-off, chain | schematic, extracted core |
+| CMFB phase margin, worst OTA (deg) | 60 min | 66.3 | ff_hot | 66.3 to 95.1 | sign-off, cmfb | schematic, extracted core |
+| Linear stage, 2 MHz gain over 10 MHz gain | 1.3 | 1.225 | ss_cold | 0.840 to 1.225 | sign-off, stage | extracted |
+| Precharge switch on-resistance (kOhm) | 5 | 1.15 | ss_cold | 1.04 to 1.15 | sign-off, stage | extracted |
+| Master ripple at 10 MHz (%) | 0.8 | 0.0025 | ss_cold | | sign-off, master | schematic |
+| Master ripple at 20 MHz (%) | 1.8 | 0.013 | ff_hot | | sign-off, master | schematic |
+| Master within 1 % of final (us) | 1.0 | 1.6 | ss_cold | 0.5 to 1.6, missed | sign-off, master | schematic |
+| Master tail at the middle of the trim (uA) | 20 to 45 | 24.9 | ss_cold | 24.9 to 37.1 | sign-off, master | schematic |
+| Op-amp input and tail headroom at ss_cold (V) | 0.1 min | 0.176 | ss_cold | | sign-off, opamp | schematic |
+| Loop net offset, sigma of 20 samples (mV) | 0.6 | 0.289 | tt | | sign-off, offset | schematic |
+| Power-down current (uA) | 1 | 0.483 | ff_hot | | sign-off, powerdown | schematic, extracted core |
+| Loop overshoot after a reference step (%) | 10 | 0.33 | ss_cold | 0.07 to 0.33 | sign-off, loop | schematic, extracted core |
+| Loop from either rail to 5 % of final (us) | 5 | 6.79 | ss_cold | 5.49 to 6.79, missed | sign-off, startup | schematic, extracted core |
 
 The chain records to 7.5 us with a 0.5 ns step. Across the five crossings
 (`make crossings`, doc/crossings.rst) the amplitude stays within 191.8 to
@@ -83,14 +94,9 @@ pass their own configurations (`signoff run signoff/integ.toml` and
 `signoff/integ_out.toml`, SIGNOFF PASS each): integ's 2 MHz over 10 MHz
 gain is at most 1.23 and integ_out's gain at 10 MHz lies from 3.03 to 3.56
 (limit 2.97 to 3.63), extracted. integ covers 14,568 um2 and integ_out
-26,528 um2. The loop's net offset is 0.289 mV sigma over 20 samples
-(`signoff sim signoff/liftone.toml offset --corner tt --samples 20`,
-schematic, with the kit's threshold mismatch only). The CMFB, stage,
-master, op-amp, power-down and loop-overshoot rows are judged by `signoff
-run` on the same netlists. The start-up from the rails, the master's
-settling, the model, the logic rows, the flow, the misses at the crossings
-and the rest of the 60-sample mismatch run are open, as signoff/pending
-lists.
+26,528 um2. The start-up from the rails, the master's settling, the model,
+the logic rows, the flow, the misses at the crossings and the rest of the
+60-sample mismatch run are open, as signoff/pending lists.
 
 ## 3. Use
 
