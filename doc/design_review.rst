@@ -75,9 +75,10 @@ the run or test that covers it. Runs are schematic unless named otherwise.
      - moderate
      - Enable at 0.2 us, record to 7.5 us, final amplitude from the last
        0.2 us. tone_valid rises at 4.5 us, and the loop's time constant
-       near lock is under 1 us, so less than 5 % of an error at the flag
-       is left when the final amplitude is read. The measurement lives in bench/envelope.spice,
-       bench/settle.spice and bench/measure.spice.
+       near lock is under 1 us, so about 5 % or less of an error at the
+       flag is left when the final amplitude is read. The measurement
+       lives in bench/envelope.spice, bench/settle.spice and
+       bench/measure.spice.
      - tests/run.tcl on tests/cases/tone_synthetic.spice, with a known
        9 % error at the flag.
    * - DR8
@@ -169,7 +170,7 @@ extracted, unless named otherwise.
        the master and preset at its middle, crossover 150 kHz or more.
      - preset_error_pct printed by the chain bench at every corner and
        crossing (taken in the cycle where hold falls, while the detector's
-       precharge still loads the outputs, so it reads 20 to 35 % under the
-       tone that follows), bench/preset.spice (from bench/crossings.toml),
+       precharge still loads the outputs, so it reads roughly 20 to 40 %
+       under the tone that follows), bench/preset.spice (from bench/crossings.toml),
        wake_amplitude at every corner and
        ``make crossings`` (doc/crossings.rst).

@@ -327,8 +327,9 @@ both DRC decks, so every track is 0.4 um wide.
 32. Detector common mode after enable
 =====================================
 
-The wind-down at ss_cold in entry 27 was traced with the detector's gate and
-output nodes saved (chain bench, schematic). The outputs were parked at vss
+The wind-down at ss_cold in entry 27 was traced with a copy of the chain
+bench that also saved the detector's gate and output nodes (schematic, not
+committed). The outputs were parked at vss
 and took about 1 us to rise to their common mode, because the CMFB loads
 could lift the 26 pF of the output nodes and the detector's coupling
 capacitors at only about 1.4 V/us. The coupling capacitors pushed that
@@ -347,8 +348,8 @@ tied to refcm until hold falls instead of pre. With both changes the
 amplitude at ss_cold is 196.7 mVpp and the error when tone_valid rises is
 3.1 % at tt and ss_cold (chain bench, schematic). On the extracted core the
 same design gave 203.0, 196.1 and 211.1 mVpp at tt, ss_cold and ff_hot,
-with errors at tone_valid of 0.3, 0.0 and 5.0 % (chain bench with the loop
-nodes saved, 0.5 ns step). This is the fifth attempt of entry 27, and the
+with errors at tone_valid of 0.3, 0.0 and 5.0 % (copy of the chain bench with
+the loop nodes saved, 0.5 ns step). This is the fifth attempt of entry 27, and the
 first that holds the amplitude at every corner.
 
 33. Extracted runs slowed by narrow fingers
@@ -379,7 +380,8 @@ unit widths, and its loads need an even count of fingers a side.
 
 With the common mode mended, the preset left the tone 11, 19 and 22 % below
 final at tt, ss_cold and ff_hot, and at ff_hot the loop took 2.5 us to
-bring it within 5 % (chain bench with the loop nodes saved, extracted core).
+bring it within 5 % (copy of the chain bench with the loop nodes saved,
+extracted core).
 Halving Cint to 0.5 pF doubles the loop's integrator constant. It gives
 0.8, 2.6 and 0.4 % at tone_valid, and the loop bench's overshoot falls
 from 1.6 % to 0.4 % at ss_cold and ff_hot. A stage-1 capacitor 12 % larger,
@@ -398,8 +400,8 @@ brings it down.
 ===========================
 
 From the control node clamped at vss the tone reached 5 % of final 6.7 us
-after release at ss_cold, and from vdd 6.8 us (startup bench with the loop
-nodes saved, extracted core, Cint 0.5 pF). Both are over the 5 us of the
+after release at ss_cold, and from vdd 6.8 us (copy of the startup bench
+with the loop nodes saved, extracted core, Cint 0.5 pF). Both are over the 5 us of the
 startup row, as in entry 27.
 
 From vss the assist never fired. The bench's clamp also pulls the replica

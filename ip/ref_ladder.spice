@@ -12,7 +12,7 @@
 * caps pass 0.83 of the tone and its pairs run near threshold. The tap was set
 * from the detector run at tt for a 200 mVpp lock. The string is kept low in
 * value because the detector's 8 pF coupling capacitors dump their charge
-* into refcm when the outputs rise at enable, and refcm must recover within
+* into refcm when the outputs move at enable, and refcm must recover within
 * the precharge.
 XRtop1   vdd    top    vss sky130_fd_pr__res_high_po w=0.35 l=8.16    $ 8.35 kOhm
 XRtop2   top    refp   vss sky130_fd_pr__res_high_po w=0.35 l=8.25    $ 8.45 kOhm

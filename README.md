@@ -86,7 +86,9 @@ one corner.
 | Loop from either rail to 5 % of final (us) | 5 | 6.79 | ss_cold | 5.49 to 6.79, missed | sign-off, startup | schematic, extracted core |
 
 The chain records to 7.5 us with a 0.5 ns step. Across the five crossings
-(`make crossings`, doc/crossings.rst) the amplitude stays within 191.8 to
+(`make crossings` on commit cb53871, doc/crossings.rst, schematic with integ
+and integ_out extracted, although signoff's verdict lines there say
+"schematic") the amplitude stays within 191.8 to
 208.0 mVpp and the error at tone_valid within 2.5 %. There the stage tails
 keep only 0.168 V with resistors low and capacitors high, the power reaches
 1.48 mW, and the loop takes up to 6.5 us from a rail. The drawn integrators
