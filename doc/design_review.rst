@@ -155,7 +155,7 @@ extracted, unless named otherwise.
        fast at once.
      - serious
      - Two capacitors on alternate phases from a non-overlap latch in
-       sq_buf, a two-pole filter near 1.6 MHz, a preset of the master's
+       sq_buf, a two-pole filter near 2.7 and 9 MHz, a preset of the master's
        gates from a replica for about 0.25 us after enable, and a
        start-up path.
      - bench/master.spice, own rows master_ripple_10mhz,

@@ -75,12 +75,15 @@ XMK   vgp   kick  vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=4    ad=0.15 as=0.15 
 XMKZ  kick  enb   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ----------------------------------------------------------------------------
-*  Ripple filter, two poles near 1.6 MHz
+*  Ripple filter, poles near 2.7 and 9 MHz
 * ----------------------------------------------------------------------------
+* Keep the filter capacitance small. It hangs on the core's gate below the
+* poles and slows the core's settling from the preset, while the core's own
+* Cgp already holds most of the ripple. The second pole rests on the share
+* gates alone.
 XRF1  vgp   vf1   vss sky130_fd_pr__res_high_po w=0.35 l=107                                 $ 100 kOhm
-XCF1  vdd   vf1   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                      $ 1 pF
+XCF1  vdd   vf1   sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                      $ 0.25 pF
 XRF2  vf1   vgf   vss sky130_fd_pr__res_high_po w=0.35 l=430                                 $ 400 kOhm
-XCF2  vdd   vgf   sky130_fd_pr__cap_mim_m3_1 w=9  l=9                                       $ 0.17 pF plus the share gates
 
 * ----------------------------------------------------------------------------
 *  Preset at enable
