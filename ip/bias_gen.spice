@@ -58,8 +58,9 @@ XMQ1  vgn   vgp   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 
 XMQ2  vgp   vgp   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 XRdeg src   sc    vss sky130_fd_pr__res_high_po w=0.35 l=15                                  $ 15.9 kOhm
 * The gate node must hold more charge than the source node, or the core
-* latches at high frequency where the capacitors short the resistor.
-XCgp  vdd   vgp   sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                      $ 1.5 pF
+* latches at high frequency where the capacitors short the resistor. Above
+* that it only slows the settling from the preset, so it is kept near 1 pF.
+XCgp  vdd   vgp   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                      $ 1 pF
 
 * Two capacitors on alternate phases, each reset to vss while the other works
 XCsa  sca   vss   sky130_fd_pr__cap_mim_m3_1 w=35 l=35                                      $ 2.5 pF, about 13 kOhm as a pair at 10 MHz
