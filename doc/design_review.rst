@@ -36,9 +36,12 @@ the run or test that covers it. Runs are schematic unless named otherwise.
      - A linear loop climbs too slowly from a low start.
      - serious
      - Replica preset of the control node while pre is high, and a
-       large-signal assist in both directions. The assist watches the
-       control current (0.6 and 1.4 of the replica's) rather than the
-       detected amplitude, which had relaxed through the chain's delay.
+       large-signal assist in both directions. Each assist is a latch
+       armed while hold is high that compares the control's follower with
+       a tap of the replica (0.04 V below it, about 70 mV above it), so it
+       watches the control rather than the detected amplitude, which
+       relaxes through the chain's delay. The clear paths open about
+       0.4 us after hold falls, once the taps have recovered.
      - The startup bench from vss and from vdd at every corner. The wake
        rows of the chain bench.
    * - DR3

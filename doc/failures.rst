@@ -416,3 +416,73 @@ Two changes are left for the loop: enabling the latch's clear path about
 0.3 us after hold falls, so that the replica has recovered when the
 comparator is read, and a matching one-shot that pushes the control down
 while the follower is above a tap over the replica.
+
+36. Master settling on its own filter
+=====================================
+
+The master reached 1 % of final 1.6 us after enable at ss_cold (master
+bench, schematic). The preset replica runs at a fixed current and left the
+tail 25 % high there, and the core then settled with a time constant near
+0.4 us. The core's gate is a weak node of about 15 uS, and the filter's
+1.17 pF hung on it below the filter's poles together with Cgp. Scaling the
+filter's resistors up made it slower (1.8 us), because the second pole
+moved later. The first filter capacitor was cut to 0.25 pF, the second was
+dropped so that its pole rests on the share gates, and Cgp was cut to
+1 pF. The settling is now 0.3, 0.8 and 0.4 us at tt, ss_cold and ff_hot
+and 0.6 to 0.7 us at the five crossings (master bench and the crossings'
+configuration, schematic), with ripple at most 0.18 % at 20 MHz and the
+tail unchanged within 0.01 %.
+
+37. Assists for the start-up from the rails
+===========================================
+
+The changes left open in entry 35 were made in loop_amp, and the startup
+bench was rerun at tt, ss_cold and ff_hot after each (copy of the startup
+bench with the loop nodes saved, schematic with integ and integ_out
+extracted). Figures are from vss and from vdd.
+
+The clear paths of the arming latch were opened about 0.4 us after hold
+falls, and a downward assist was added, a comparator skewed 4 to 1 that
+pushes 1 uA into the summing node while the follower is above repout by
+about 50 mV. This gave 2.3 and 3.8 us at tt, 2.6 and 3.1 us at ss_cold
+and 2.6 and 4.5 us at ff_hot. From vdd the op-amp first needs about
+0.8 us to bring the summing node back to vref after the clamp lets go, and
+the control then ran on about 0.3 V past the trip, because the summing
+node holds about 25 mV of charge when the assist stops. It landed below
+the upward tap after that latch had cleared, and the loop climbed back on
+the detector's full scale for over 2 us.
+
+The downward comparator was skewed 8 to 1 (about 70 mV) and the upward
+latch was kept armed until the downward one clears. This gave 2.3 and
+3.5 us at tt, 2.6 and 2.9 us at ss_cold and 2.6 and 4.2 us at ff_hot. The
+upward latch still cleared at the downward trip, because its comparator
+reads the follower above the upward tap at that moment and only answers
+the fall below it some 0.2 us later. A delay of about 0.1 us from the
+downward latch's clear was too short for the same reason.
+
+The upward latch's clear path was then also held for about 0.4 us after
+the downward latch clears. At ff_hot the upward assist now catches the
+control below its tap and brings the figure from vdd to 3.6 us. At tt
+the follower stopped about 40 mV under the tap, and the upward comparator
+did not trip there, so the control climbed on the loop alone. The
+comparator's own offset was not traced. The startup bench now gives 2.3
+and 3.5 us at tt, 2.6 and 2.9 us at ss_cold and 2.6 and 3.6 us at ff_hot,
+all within the 5 us of the startup row.
+
+38. Summing node floating in power-down
+=======================================
+
+With the assists of entry 37 the chain at ss_cold missed the wake row,
+5.1 % at tone_valid against 2.7 % before (chain bench, schematic with
+integ and integ_out extracted). A copy of the chain bench with the loop
+nodes saved, run once with each of the two changes of entries 36 and 37,
+put it on loop_amp. The summing node floats in power-down and stood at
+1.09 V at enable against 0.99 V before. The only device added on it is the
+downward assist's pfet switch, whose drain junction leaks toward vdd. At
+enable the preset ties it to vref, which the detector's
+2 uA tail pulled down at about 0.2 V/us, and vref was still 0.18 V high
+when hold fell. The summing node is now parked at vss while enb is high.
+The wake error became 0.02, 0.15 and 0.81 % at tt, ss_cold and ff_hot,
+and the time to 5 % of final 2.3, 2.8 and 3.2 us.
+The startup bench then gave 2.1 and 3.5 us at tt, 1.9 and 2.9 us at
+ss_cold and 2.6 and 3.6 us at ff_hot.

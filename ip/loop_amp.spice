@@ -99,10 +99,18 @@ XMsensed sensed  sensed  vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=4   ad=
 XMsensem flagb   sensed  vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMsenseup flagb  vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=2   ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 0.25 uA, half the tail
 
+* Clear paths open about 0.4 us after hold falls. A control node held at
+* vss until then has dragged the replica down through the preset switch,
+* and the comparators must not be read before the taps have recovered.
+XMclrsrc clrdly  vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=2   ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.25 uA
+XMclrrst clrdly  hold    vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XCclr    clrdly  vss     sky130_fd_pr__cap_mim_m3_1 w=9 l=9                                       $ 0.17 pF, Vth in 0.4 us
+
 * Arming latch, set while hold is high, cleared at the first crossing
 XMarmset armed   holdb   vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMarmclr armed   flagb   armclr  vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMarmrun armclr  holdb   vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMarmrun armclr  clrdly  armrun  vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMarmdn  armrun  dndly   vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMarminp armedb  armed   vdd     vdd     sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMarminn armedb  armed   vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMkeepp  armed   armedb  vdd     vdd     sky130_fd_pr__pfet_01v8 w=0.42 l=2  ad=0.13 as=0.13 pd=1.46 ps=1.46    $ weak keepers
@@ -119,6 +127,36 @@ XMofff   assist  flagb   vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad
 XMoffa   assist  armedb  vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMoffh   assist  hold    vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
+* Downward assist from above the window
+* From vdd the detector's error saturates and the control would cross the
+* steering's dead zone at 0.16 V/us. A pair skewed 8 to 1 trips with the
+* follower about 70 mV above repout and pushes 1 uA into the summing node
+* until then, once after each hold.
+XMdntail dntail  vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=2   l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 0.5 uA
+XMdnf    vss     follow  dntail  dntail  sky130_fd_pr__pfet_01v8 w=4   l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdnr    dnsense repout  dntail  dntail  sky130_fd_pr__pfet_01v8 w=0.5 l=1   ad=0.15 as=0.15 pd=1.58 ps=1.58   $ an eighth of the follower side
+XMdnsd   dnsense dnsense vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdnsm   dnflagb dnsense vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdnup   dnflagb vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=2   ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.25 uA, half the tail
+XMdnset  dnarm   holdb   vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdnclr  dnarm   dnflagb dnclr   vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdnrun  dnclr   clrdly  vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdninp  dnarmb  dnarm   vdd     vdd     sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMdninn  dnarmb  dnarm   vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMdnkp   dnarm   dnarmb  vdd     vdd     sky130_fd_pr__pfet_01v8 w=0.42 l=2  ad=0.13 as=0.13 pd=1.46 ps=1.46
+XMdnkn   dnarm   dnarmb  vss     vss     sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.13 as=0.13 pd=1.46 ps=1.46
+XMdnsrc  dnsrc   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=4   l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 1 uA, -2 V/us on out
+XMdnon   dnflag  dnarmb  dnsrc   vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdnfl   dnhold  dnflagb dnflag  vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdnho   sum     hold    dnhold  vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The control runs on for about 0.1 us after the trip, while the summing
+* node returns to vref, and can land below the upward tap. The upward latch
+* stays armed until about 0.4 us after this one clears, to catch that,
+* because its comparator answers a slow fall in about 0.2 us.
+XMdndsrc dndly   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.12 uA
+XMdndrst dndly   dnarm   vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XCdnd    dndly   vss     sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                     $ 0.2 pF
+
 * ----------------------------------------------------------------------------
 *  Power-down
 * ----------------------------------------------------------------------------
@@ -133,6 +171,11 @@ XMoffbp  vbp     enable  vdd     vdd     sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad
 XMoffout out     enable  vdd     vdd     sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMfoot   ffoot   enable  vss     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ follower off while parked high
 XMoffag  assist  enb     vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* The summing node is parked at vss, or it floats in power-down to a level
+* set by junction leakage. At enable it then starts below vref, which the
+* detector's follower answers at once, and never above it, which its 2 uA
+* tail would take microseconds to pull down while the preset holds.
+XMoffsum sum     enb     vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ----------------------------------------------------------------------------
 *  Wire loads
@@ -165,5 +208,17 @@ Cw_armed   armed   vss 1f
 Cw_armedb  armedb  vss 1f
 Cw_armclr  armclr  vss 1f
 Cw_assist  assist  vss 1f
+Cw_armrun  armrun  vss 1f
+Cw_clrdly  clrdly  vss 1f
+Cw_dntail  dntail  vss 1f
+Cw_dnsense dnsense vss 1f
+Cw_dnflagb dnflagb vss 1f
+Cw_dnarm   dnarm   vss 1f
+Cw_dnarmb  dnarmb  vss 1f
+Cw_dnclr   dnclr   vss 1f
+Cw_dnsrc   dnsrc   vss 1f
+Cw_dnflag  dnflag  vss 1f
+Cw_dnhold  dnhold  vss 1f
+Cw_dndly   dndly   vss 1f
 
 .ends loop_amp
