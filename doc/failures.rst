@@ -479,10 +479,9 @@ nodes saved, run once with each of the two changes of entries 36 and 37,
 put it on loop_amp. The summing node floats in power-down and stood at
 1.09 V at enable against 0.99 V before. The only device added on it is the
 downward assist's pfet switch, whose drain junction leaks toward vdd. At
-enable the preset ties it to vref, which the detector's
-2 uA tail pulled down at about 0.2 V/us, and vref was still 0.18 V high
-when hold fell. The summing node is now parked at vss while enb is high.
-The wake error became 0.02, 0.15 and 0.81 % at tt, ss_cold and ff_hot,
-and the time to 5 % of final 2.3, 2.8 and 3.2 us.
-The startup bench then gave 2.1 and 3.5 us at tt, 1.9 and 2.9 us at
-ss_cold and 2.6 and 3.6 us at ff_hot.
+enable the preset ties it to vref, which the detector's 2 uA tail pulled
+down at about 0.2 V/us, and vref was still 0.18 V high when hold fell. The
+summing node is now parked at vss while enb is high. The wake error became
+0.02, 0.15 and 0.81 % at tt, ss_cold and ff_hot, and the time to 5 % of
+final 2.3, 2.8 and 3.2 us. The startup bench then gave 2.1 and 3.5 us at
+tt, 1.9 and 2.9 us at ss_cold and 2.6 and 3.6 us at ff_hot.

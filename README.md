@@ -43,16 +43,16 @@ ip/, and the sequencer is SystemVerilog in rtl/.
 | integ_out | stage 7, the scaled output OTA with gain 3.3 into the receiver load (drawn) |
 | rms_det | two source-coupled pairs, the tone against a DC reference |
 | ref_ladder | res_high_po string for the 200 mVpp reference and stage 1's vsc, open while disabled |
-| loop_amp | telescopic op-amp with pfet inputs in an active RC integrator, source follower, trim steering pair, replica preset, hold, one-shot assist |
+| loop_amp | telescopic op-amp with pfet inputs in an active RC integrator, source follower, trim steering pair, replica preset, hold, one-shot assists upward and downward |
 | bias_gen | switched-capacitor constant-gm master, trim sum, stage 1's switched current, 10 uA input mirror, vcm replica, enable gating |
 | bootsw | bootstrapped nfet switch for nodes between 0.8 V and 1.3 V (drawn inside integ and integ_out) |
 | liftone_seq | wake-up sequencer: precharge, hold and tone_valid, counted in input cycles |
 
 ## 2. Results
 
-The figures below come from the sign-off run of commit 6c2c226 on a clean clone
-(`.ci/run`, which runs `signoff run signoff/liftone.toml`, 48 minutes on 8
-cores, verdict SIGNOFF OPEN), unless the Run column names a recorded sweep.
+The figures below come from the sign-off run of commit 589c47d on a clean clone
+(`.ci/run`, which runs `signoff run signoff/liftone.toml`, 61 minutes on 8
+cores shared with other runs, verdict SIGNOFF OPEN), unless the Run column names a recorded sweep.
 Every block is a schematic (transistors with junction areas and estimated
 wire loads) except integ, integ_out and the bootsw inside them, which are
 extracted from their layout (capacitance only). Each row is judged at tt
@@ -62,43 +62,52 @@ one corner.
 
 | Figure | Limit | Worst | At | Range over the corners | Run | Source |
 |---|---|---|---|---|---|---|
-| Amplitude (mVpp) | 170 to 230 | 211.9 | ff_hot | 196.1 to 211.9 | sign-off, chain | schematic, extracted core |
-| HD3 (dBc) | -40 | -56.5 | ss_cold | -65.1 to -56.5 | sign-off, chain | schematic, extracted core |
-| HD3 at typical, stretch (dBc) | -48 | -58.5 | tt | | sign-off, chain | schematic, extracted core |
-| HD2, worst of 20 mismatch samples (dBc) | -45 | -61.2 | tt | -81.1 to -61.2 | sign-off, chain | schematic, extracted core |
-| Amplitude of 20 mismatch samples (mVpp) | 178.9 to 219 | 213.2 | tt | 195.6 to 213.2, sigma 2.30 % | sign-off, chain; make mismatch (20 samples) | schematic, extracted core |
+| Amplitude (mVpp) | 170 to 230 | 210.2 | ff_hot | 196.0 to 210.2 | sign-off, chain | schematic, extracted core |
+| HD3 (dBc) | -40 | -56.3 | ss_cold | -64.6 to -56.3 | sign-off, chain | schematic, extracted core |
+| HD3 at typical, stretch (dBc) | -48 | -57.9 | tt | | sign-off, chain | schematic, extracted core |
+| HD2, worst of 20 mismatch samples (dBc) | -45 | -65.3 | tt | -79.1 to -65.3 | sign-off, chain | schematic, extracted core |
+| Amplitude of 20 mismatch samples (mVpp) | 178.9 to 219 | 210.1 | tt | 194.2 to 210.1, sigma 2.35 % | sign-off, chain | schematic, extracted core |
 | Enable to tone_valid (us) | 5 | 4.30 | ss_cold | 4.30 to 4.30 | sign-off, chain | schematic, extracted core |
-| Amplitude error at tone_valid (%) | 5 | 2.73 | ss_cold | 0.08 to 2.73 | sign-off, chain | schematic, extracted core |
-| Enable to 5 % of final, stretch (us) | 2 | 3.80 | ss_cold | 2.10 to 3.80, missed | sign-off, chain | schematic, extracted core |
-| Supply power (mW) | 1.2 | 1.188 | tt | | sign-off, chain | schematic, extracted core |
+| Amplitude error at tone_valid (%) | 5 | 0.81 | ff_hot | 0.02 to 0.81 | sign-off, chain | schematic, extracted core |
+| Enable to 5 % of final, stretch (us) | 2 | 3.20 | ff_hot | 2.30 to 3.20, missed | sign-off, chain | schematic, extracted core |
+| Supply power (mW) | 1.2 | 1.190 | tt | | sign-off, chain | schematic, extracted core |
 | Tail Vds at ss_cold (V) | 0.2 min | 0.203 | ss_cold | | sign-off, chain | schematic, extracted core |
 | CMFB phase margin, worst OTA (deg) | 60 min | 66.3 | ff_hot | 66.3 to 95.1 | sign-off, cmfb | schematic, extracted core |
 | Linear stage, 2 MHz gain over 10 MHz gain | 1.3 | 1.225 | ss_cold | 0.840 to 1.225 | sign-off, stage | extracted |
 | Precharge switch on-resistance (kOhm) | 5 | 1.15 | ss_cold | 1.04 to 1.15 | sign-off, stage | extracted |
-| Master ripple at 10 MHz (%) | 0.8 | 0.0025 | ss_cold | | sign-off, master | schematic |
-| Master ripple at 20 MHz (%) | 1.8 | 0.013 | ff_hot | | sign-off, master | schematic |
-| Master within 1 % of final (us) | 1.0 | 1.6 | ss_cold | 0.5 to 1.6, missed | sign-off, master | schematic |
+| Master ripple at 10 MHz (%) | 0.8 | 0.039 | ss_cold | | sign-off, master | schematic |
+| Master ripple at 20 MHz (%) | 1.8 | 0.18 | ff_hot | | sign-off, master | schematic |
+| Master within 1 % of final (us) | 1.0 | 0.8 | ss_cold | 0.3 to 0.8 | sign-off, master | schematic |
 | Master tail at the middle of the trim (uA) | 20 to 45 | 24.9 | ss_cold | 24.9 to 37.1 | sign-off, master | schematic |
 | Op-amp input and tail headroom at ss_cold (V) | 0.1 min | 0.176 | ss_cold | | sign-off, opamp | schematic |
 | Loop net offset, sigma of 20 samples (mV) | 0.6 | 0.289 | tt | | sign-off, offset | schematic |
-| Power-down current (uA) | 1 | 0.483 | ff_hot | | sign-off, powerdown | schematic, extracted core |
-| Loop overshoot after a reference step (%) | 10 | 0.33 | ss_cold | 0.07 to 0.33 | sign-off, loop | schematic, extracted core |
-| Loop from either rail to 5 % of final (us) | 5 | 6.79 | ss_cold | 5.49 to 6.79, missed | sign-off, startup | schematic, extracted core |
+| Power-down current (uA) | 1 | 0.490 | ff_hot | | sign-off, powerdown | schematic, extracted core |
+| Loop overshoot after a reference step (%) | 10 | 0.27 | ss_cold | 0.08 to 0.27 | sign-off, loop | schematic, extracted core |
+| Loop from either rail to 5 % of final (us) | 5 | 3.59 | ff_hot | 1.89 to 3.59 | sign-off, startup | schematic, extracted core |
 
 The chain records to 7.5 us with a 0.5 ns step. Across the five crossings
 (`make crossings` on commit cb53871, doc/crossings.rst, schematic with integ
 and integ_out extracted, although signoff's verdict lines there say
-"schematic") the amplitude stays within 191.8 to
-208.0 mVpp and the error at tone_valid within 2.5 %. There the stage tails
-keep only 0.168 V with resistors low and capacitors high, the power reaches
-1.48 mW, and the loop takes up to 6.5 us from a rail. The drawn integrators
-pass their own configurations (`signoff run signoff/integ.toml` and
-`signoff/integ_out.toml`, SIGNOFF PASS each): integ's 2 MHz over 10 MHz
-gain is at most 1.23 and integ_out's gain at 10 MHz lies from 3.03 to 3.56
-(limit 2.97 to 3.63), extracted. integ covers 14,568 um2 and integ_out
-26,528 um2. The start-up from the rails, the master's settling, the model,
-the logic rows, the flow, the misses at the crossings and the rest of the
-60-sample mismatch run are open, as signoff/pending lists.
+"schematic") the amplitude stays within 191.8 to 208.0 mVpp and the error
+at tone_valid within 2.5 %. There the stage tails keep only 0.168 V with
+resistors low and capacitors high, and the power reaches 1.48 mW. The same
+two figures were seen again at that crossing on commit 589c47d (chain
+bench, `signoff sim bench/crossings.toml chain`). The startup bench on
+commit 589c47d at the five crossings (`signoff sim bench/crossings.toml
+startup`, one run each) gives 1.7 to 4.9 us from the rails, the longest
+from vdd at ff, 1.71 V, 85 C, and the master settles within 0.6 to 0.7 us
+there (master bench, doc/failures.rst entry 36). The 60-sample mismatch run
+(`make mismatch` on commit e8005f6, doc/mismatch.rst, ahead of the master
+filter and start-up changes) gives 192.4 to 213.2 mVpp, sigma 2.35 %, with
+no sample outside its limits and HD2 at worst -61.2 dBc.
+
+The drawn integrators pass their own configurations (`signoff run
+signoff/integ.toml` and `signoff/integ_out.toml`, SIGNOFF PASS each):
+integ's 2 MHz over 10 MHz gain is at most 1.23 and integ_out's gain at
+10 MHz lies from 3.03 to 3.56 (limit 2.97 to 3.63), extracted. integ covers
+14,568 um2 and integ_out 26,528 um2. The model, the logic rows, the flow,
+the missing-edge detector and the misses at the crossings are open, as
+signoff/pending lists.
 
 ## 3. Use
 
