@@ -38,10 +38,11 @@ the run or test that covers it. Runs are schematic unless named otherwise.
      - Replica preset of the control node while pre is high, and a
        large-signal assist in both directions. Each assist is a latch
        armed while hold is high that compares the control's follower with
-       a tap of the replica (0.04 V below it, about 70 mV above it), so it
+       a tap of the replica (0.04 V below it, and about 70 mV above it by
+       a skewed pair), so it
        watches the control rather than the detected amplitude, which
        relaxes through the chain's delay. The clear paths open about
-       0.4 us after hold falls, once the taps have recovered.
+       0.1 us after hold falls, once the taps have recovered.
      - The startup bench from vss and from vdd at every corner. The wake
        rows of the chain bench.
    * - DR3

@@ -441,10 +441,11 @@ bench was rerun at tt, ss_cold and ff_hot after each (copy of the startup
 bench with the loop nodes saved, schematic with integ and integ_out
 extracted). Figures are from vss and from vdd.
 
-The clear paths of the arming latch were opened about 0.4 us after hold
-falls, and a downward assist was added, a comparator skewed 4 to 1 that
-pushes 1 uA into the summing node while the follower is above repout by
-about 50 mV. This gave 2.3 and 3.8 us at tt, 2.6 and 3.1 us at ss_cold
+The clear paths of the arming latch were opened after a ramp on a MIM
+capacitor, which crosses threshold about 0.1 us after hold falls in the
+startup bench, and a downward assist was added, a comparator skewed 4 to 1
+that pushes 1 uA into the summing node while the follower is above repout
+by about 50 mV (weak-inversion estimate). This gave 2.3 and 3.8 us at tt, 2.6 and 3.1 us at ss_cold
 and 2.6 and 4.5 us at ff_hot. From vdd the op-amp first needs about
 0.8 us to bring the summing node back to vref after the clamp lets go, and
 the control then ran on about 0.3 V past the trip, because the summing
@@ -452,16 +453,18 @@ node holds about 25 mV of charge when the assist stops. It landed below
 the upward tap after that latch had cleared, and the loop climbed back on
 the detector's full scale for over 2 us.
 
-The downward comparator was skewed 8 to 1 (about 70 mV) and the upward
+The downward comparator was skewed 8 to 1 (about 70 mV by the same
+estimate) and the upward
 latch was kept armed until the downward one clears. This gave 2.3 and
 3.5 us at tt, 2.6 and 2.9 us at ss_cold and 2.6 and 4.2 us at ff_hot. The
 upward latch still cleared at the downward trip, because its comparator
 reads the follower above the upward tap at that moment and only answers
-the fall below it some 0.2 us later. A delay of about 0.1 us from the
-downward latch's clear was too short for the same reason.
+the fall below it some 0.2 us later. A delay from the downward latch's
+clear that crossed threshold within about 0.05 us was too short for the
+same reason.
 
-The upward latch's clear path was then also held for about 0.4 us after
-the downward latch clears. At ff_hot the upward assist now catches the
+The upward latch's clear path was then also held for about 0.3 us after
+the downward latch clears (0.2 pF charged from a pfet with l = 4 um). At ff_hot the upward assist now catches the
 control below its tap and brings the figure from vdd to 3.6 us. At tt
 the follower stopped about 40 mV under the tap, and the upward comparator
 did not trip there, so the control climbed on the loop alone. The

@@ -99,12 +99,12 @@ XMsensed sensed  sensed  vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=4   ad=
 XMsensem flagb   sensed  vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMsenseup flagb  vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=2   ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 0.25 uA, half the tail
 
-* Clear paths open about 0.4 us after hold falls. A control node held at
+* Clear paths open about 0.1 us after hold falls. A control node held at
 * vss until then has dragged the replica down through the preset switch,
 * and the comparators must not be read before the taps have recovered.
 XMclrsrc clrdly  vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=2   ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.25 uA
 XMclrrst clrdly  hold    vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XCclr    clrdly  vss     sky130_fd_pr__cap_mim_m3_1 w=9 l=9                                       $ 0.17 pF, Vth in 0.4 us
+XCclr    clrdly  vss     sky130_fd_pr__cap_mim_m3_1 w=9 l=9                                       $ 0.17 pF, Vth about 0.1 us after hold falls
 
 * Arming latch, set while hold is high, cleared at the first crossing
 XMarmset armed   holdb   vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -129,9 +129,9 @@ XMoffh   assist  hold    vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad
 
 * Downward assist from above the window
 * From vdd the detector's error saturates and the control would cross the
-* steering's dead zone at 0.16 V/us. A pair skewed 8 to 1 trips with the
-* follower about 70 mV above repout and pushes 1 uA into the summing node
-* until then, once after each hold.
+* steering's dead zone at 0.16 V/us. A pair skewed 8 to 1, about 70 mV in
+* weak inversion, trips with the follower above repout and pushes 1 uA into
+* the summing node until then, once after each hold.
 XMdntail dntail  vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=2   l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 0.5 uA
 XMdnf    vss     follow  dntail  dntail  sky130_fd_pr__pfet_01v8 w=4   l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdnr    dnsense repout  dntail  dntail  sky130_fd_pr__pfet_01v8 w=0.5 l=1   ad=0.15 as=0.15 pd=1.58 ps=1.58   $ an eighth of the follower side
@@ -151,11 +151,11 @@ XMdnfl   dnhold  dnflagb dnflag  vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad
 XMdnho   sum     hold    dnhold  vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The control runs on for about 0.1 us after the trip, while the summing
 * node returns to vref, and can land below the upward tap. The upward latch
-* stays armed until about 0.4 us after this one clears, to catch that,
+* stays armed until about 0.3 us after this one clears, to catch that,
 * because its comparator answers a slow fall in about 0.2 us.
 XMdndsrc dndly   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.12 uA
 XMdndrst dndly   dnarm   vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XCdnd    dndly   vss     sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                     $ 0.2 pF
+XCdnd    dndly   vss     sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                     $ 0.2 pF, Vth about 0.3 us after the clear
 
 * ----------------------------------------------------------------------------
 *  Power-down

@@ -91,13 +91,16 @@ and integ_out extracted, although signoff's verdict lines there say
 "schematic") the amplitude stays within 191.8 to 208.0 mVpp and the error
 at tone_valid within 2.5 %. There the stage tails keep only 0.168 V with
 resistors low and capacitors high, and the power reaches 1.48 mW. The same
-two figures were seen again at that crossing on commit 589c47d (chain
-bench, `signoff sim bench/crossings.toml chain`). The startup bench on
-commit 589c47d at the five crossings (`signoff sim bench/crossings.toml
-startup`, one run each) gives 1.7 to 4.9 us from the rails, the longest
+two figures were seen again at that crossing on the netlists of commit
+589c47d (chain bench, `signoff sim bench/crossings.toml chain`, schematic
+with integ and integ_out extracted). The startup bench on
+the netlists of commit 589c47d at the five crossings (`signoff sim
+bench/crossings.toml startup`, one run each, schematic with integ and
+integ_out extracted) gives 1.7 to 4.9 us from the rails, the longest
 from vdd at ff, 1.71 V, 85 C, and the master settles within 0.6 to 0.7 us
-there (master bench, doc/failures.rst entry 36). The 60-sample mismatch run
-(`make mismatch` on commit e8005f6, doc/mismatch.rst, ahead of the master
+there (master bench, schematic, doc/failures.rst entry 36). The 60-sample mismatch run
+(`make mismatch` on commit e8005f6, doc/mismatch.rst, schematic with integ
+and integ_out extracted, ahead of the master
 filter and start-up changes) gives 192.4 to 213.2 mVpp, sigma 2.35 %, with
 no sample outside its limits and HD2 at worst -61.2 dBc.
 
