@@ -4,7 +4,7 @@
 
 SIGNOFF_CONFIG := signoff/liftone.toml
 
-.PHONY: all test signoff chain mismatch crossings clean layout layout-pictures
+.PHONY: all test signoff chain mismatch crossings noise plots clean layout layout-pictures
 
 all: rtl layout
 
@@ -77,6 +77,19 @@ build/crossings/%.log: all
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $* --samples 0 \
 	    -j 2 --out build/crossings/$* > $@.part 2>&1 || true
 	mv $@.part $@
+
+# Output noise of stages 2 to 7, a .noise estimate at the operating point
+noise: all
+	signoff sim $(CROSSINGS_CONFIG) noise --corner tt --samples 0 --out build/noise
+
+# Datasheet plots in doc/, from a sign-off run (make signoff) and the
+# model's spectrum (make spectrum), remade by hand after either changes
+SIGNOFF_OUT    := build/signoff/liftone
+SPECTRUM_TABLE := build/spectrum/harmonics.txt
+
+plots:
+	tclsh bench/plots.tcl $(SIGNOFF_OUT) $(SPECTRUM_TABLE) build/plots
+	cp build/plots/wakeup.png build/plots/amplitude.png build/plots/spectrum.png doc/
 
 clean:
 	rm -rf build

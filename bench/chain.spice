@@ -72,5 +72,15 @@ if record_ok = 1 & t_hold > 0
 else
   echo "chain: hold never falls, so no preset error"
 end
+
+* Envelope for the datasheet's wake-up plot, one cycle a line
+if record_ok = 1
+  let k = 0
+  while k < cycles
+    let cycle_amplitude = cycle_mvpp[k]
+    echo "envelope $&k $&cycle_amplitude"
+    let k = k + 1
+  end
+end
 .endc
 .end

@@ -284,6 +284,64 @@ expect_summary crossings.missing_corner crossings.tcl \
     [list [file join $cases crossings good] test [file join $work crossings.missing_corner.rst] hot warm] {} {{no log}}
 
 # ----------------------------------------------------------------------------
+#  Datasheet plots
+# ----------------------------------------------------------------------------
+# Envelopes of 100 + k, 200 + k and 300 + k mVpp in cycle k, corners of 203,
+# 196 and 210 mVpp, and two mismatch samples listed as 2 then 1, which the
+# plot must put back in order.
+proc read_lines {path} {
+    if {![file readable $path]} { return {} }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    return $lines
+}
+
+proc expect_plots {case expected says} {
+    global root work
+    set source [file join $root tests cases plots $case]
+    set out [file join $work plots.$case]
+    file delete -force $out
+    set status [catch {exec tclsh [file join $root bench plots.tcl] $source \
+        [file join $root tests cases plots good spectrum.txt] $out 2>@1} log]
+    set problems {}
+    if {[llength $expected] > 0} {
+        if {$status != 0} { lappend problems "failed: $log" }
+        foreach {file line want} $expected {
+            set got [lindex [read_lines [file join $out data $file]] $line]
+            if {$got ne $want} { lappend problems "$file line $line is '$got', expected '$want'" }
+        }
+        foreach png {wakeup amplitude spectrum} {
+            if {![file exists [file join $out $png.png]]} { lappend problems "no $png.png" }
+        }
+    } else {
+        if {$status == 0} { lappend problems "passed on a broken input" }
+        if {[file exists [file join $out wakeup.png]]} { lappend problems "plotted a broken input" }
+    }
+    foreach text $says {
+        if {[string first $text $log] < 0} { lappend problems "no '$text' in: $log" }
+    }
+    report plots.$case [expr {[llength $problems] == 0}] [join $problems "; "]
+}
+
+expect_plots good {
+    envelope_tt.txt      0 {0.05 100}
+    envelope_ss_cold.txt 3 {0.35 203}
+    envelope_ff_hot.txt  11 {1.15 311}
+    amplitude.txt        1 {1 196 ss_cold}
+    amplitude.txt        5 {3.0 215 sample}
+    amplitude.txt        6 {4.0 190 sample}
+    spectrum.txt         1 {3 -58}
+} {}
+foreach {case says} {
+    gap       {envelope cycle 6 out of order}
+    truncated {the run did not finish}
+    garbled   {printed as 'nan'}
+} {
+    expect_plots $case {} [list $says]
+}
+
+# ----------------------------------------------------------------------------
 #  Sequencer testbench, on the RTL and on the kit-cell netlist
 # ----------------------------------------------------------------------------
 foreach {name image} {seq.rtl build/liftone_seq_tb.vvp seq.cells build/liftone_seq_gl_tb.vvp} {

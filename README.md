@@ -144,6 +144,7 @@ The project needs the following tools on the PATH.
 | Icarus Verilog | the sequencer's image and its testbench |
 | Yosys | synthesis of the sequencer to sky130_fd_sc_hd |
 | tclsh | the test runner and the synthesis script's netlist writer |
+| gnuplot | the datasheet plots (bench/plots.tcl) and their tests |
 | Magic, Netgen, KLayout | the drawn cells, their DRC, extraction and LVS through signoff |
 | sky130A | device models, standard cells and Magic's device generators, under $PDK_ROOT |
 
