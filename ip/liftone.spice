@@ -20,7 +20,7 @@
 xbuf    vdd vss sq_in en sqp sqn clk phi1 phi2                           sq_buf
 xbias   vdd vss ibias en enb phi1 phi2 vsc it1 it2 it3 it4 it5 it6 it7
 +       itrim isum vcm ibdet ibloop                                      bias_gen
-xseq    vdd vss clk en pre_d hold_d valid_d                              liftone_seq
+xseq    vdd vss clk en en en pre_d hold_d valid_d                        liftone_seq
 
 * Kit inverters buffer the sequencer outputs onto the switch gates.
 xipre1  pre_d   vss vss vdd vdd preb       sky130_fd_sc_hd__inv_2

@@ -2,20 +2,20 @@
 *  liftone_seq_cosim.spice      wake-up sequencer in Icarus through d_cosim
 * ============================================================================
 
-.subckt liftone_seq vdd vss clk en pre hold valid
+.subckt liftone_seq vdd vss clk en clk_ok lock_ok pre hold valid
 
 * ----------------------------------------------------------------------------
 *  Input bridges
 * ----------------------------------------------------------------------------
 * One threshold at mid-supply. adc_bridge has no hysteresis, and any gap
 * between in_low and in_high passes X to Icarus, which counts it as an edge.
-Ain      [clk en]      [clk_d en_d]     seq_in
+Ain      [clk en clk_ok lock_ok]  [clk_d en_d clk_ok_d lock_ok_d]  seq_in
 .model seq_in  adc_bridge (in_low={vdd/2} in_high={vdd/2})
 
 * ----------------------------------------------------------------------------
 *  Sequencer
 * ----------------------------------------------------------------------------
-Aseq     [clk_d en_d]  [pre_d hold_d valid_d]  seq_logic
+Aseq     [clk_d en_d clk_ok_d lock_ok_d]  [pre_d hold_d valid_d]  seq_logic
 .model seq_logic d_cosim (simulation="ivlng" sim_args=["liftone_seq.vvp"])
 
 * ----------------------------------------------------------------------------

@@ -16,6 +16,8 @@ module liftone_seq_tb;
     logic clk = 1'b0;
     logic en  = 1'b0;
     logic clock_on = 1'b1;
+    logic clk_ok   = 1'b1;
+    logic lock_ok  = 1'b1;
     logic pre, hold, valid;
 
     int passed = 0;
@@ -23,7 +25,8 @@ module liftone_seq_tb;
     int edge_count;
     int pre_rise, pre_fall, hold_fall, valid_rise;
 
-    liftone_seq dut (.clk(clk), .en(en), .pre(pre), .hold(hold), .valid(valid));
+    liftone_seq dut (.clk(clk), .en(en), .clk_ok(clk_ok), .lock_ok(lock_ok),
+                     .pre(pre), .hold(hold), .valid(valid));
 
     // 10 MHz input clock
     always begin
