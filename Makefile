@@ -9,6 +9,7 @@ SIGNOFF_CONFIG := signoff/liftone.toml
 all: rtl layout
 
 include rtl/Makefile.inc
+include flow/Makefile.inc
 
 # ----------------------------------------------------------------------------
 #  Layout of the drawn cells

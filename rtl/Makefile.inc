@@ -6,7 +6,7 @@ SEQ_SOURCE    := rtl/liftone_seq.sv
 SEQ_TESTBENCH := tests/seq/liftone_seq_tb.sv
 SEQ_CELLS     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: rtl seq-test
+.PHONY: rtl seq-test reset-test logic
 
 rtl: build/liftone_seq.vvp build/liftone_seq.v build/liftone_seq.spice
 
@@ -43,3 +43,12 @@ seq-test: build/liftone_seq_tb.vvp build/liftone_seq_gl_tb.vvp
 	grep -q '^seq: [0-9]* passed, 0 failed$$' build/liftone_seq_tb.log
 	vvp -n build/liftone_seq_gl_tb.vvp | tee build/liftone_seq_gl_tb.log
 	grep -q '^seq: [0-9]* passed, 0 failed$$' build/liftone_seq_gl_tb.log
+
+# ----------------------------------------------------------------------------
+#  Reset test and model testbench, as the logic bench runs them
+# ----------------------------------------------------------------------------
+reset-test: build/liftone_seq.v
+	tclsh bench/logic.tcl reset
+
+logic: build/liftone_seq.v
+	tclsh bench/logic.tcl

@@ -284,6 +284,144 @@ expect_summary crossings.missing_corner crossings.tcl \
     [list [file join $cases crossings good] test [file join $work crossings.missing_corner.rst] hot warm] {} {{no log}}
 
 # ----------------------------------------------------------------------------
+#  Flow figures and logic logs on synthetic reports
+# ----------------------------------------------------------------------------
+# Each case copies a good set of reports and edits it. An edit is
+# {FILE PATTERN REPLACEMENT}, or {FILE} alone to delete the file.
+proc edited_copy {case source edits} {
+    global root work
+    set dir [file join $work $case]
+    file delete -force $dir
+    file copy [file join $root tests cases $source] $dir
+    foreach edit $edits {
+        set path [file join $dir [lindex $edit 0]]
+        if {[llength $edit] == 1} {
+            file delete $path
+            continue
+        }
+        lassign $edit name pattern replacement
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        if {![regsub -line -- $pattern $text $replacement text]} {
+            error "$case: no '$pattern' in $name"
+        }
+        set handle [open $path w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    return $dir
+}
+
+proc expect_reduction {case script arguments expected says} {
+    global root
+    set status [catch {exec tclsh [file join $root {*}$script] {*}$arguments 2>@1} log]
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    set problems {}
+    if {[llength $expected] > 0} {
+        if {$status != 0} { lappend problems "failed: $log" }
+        foreach {name value} $expected {
+            if {![dict exists $figures $name]} {
+                lappend problems "$name missing"
+            } elseif {abs([dict get $figures $name] - $value) > 1e-3} {
+                lappend problems "$name = [dict get $figures $name], expected $value"
+            }
+        }
+    } elseif {$status == 0} {
+        lappend problems "passed on a broken input"
+    }
+    foreach text $says {
+        if {[string first $text $log] < 0} { lappend problems "no line '$text'" }
+    }
+    report $case [expr {[llength $problems] == 0}] [join $problems "; "]
+}
+
+set flow_report  reports/sky130hd/liftone_seq/base/6_liftone.rpt
+set flow_drc     reports/sky130hd/liftone_seq/base/6_drc.lyrdb
+set flow_route   logs/sky130hd/liftone_seq/base/5_2_route.log
+set flow_sdc     results/sky130hd/liftone_seq/base/6_1_fill.sdc
+
+proc expect_flow {case edits expected says} {
+    set dir [edited_copy $case flow/good $edits]
+    expect_reduction $case {flow figures.tcl} [list $dir] $expected $says
+}
+
+# Setup worst at slow and hold worst at fast, then the other way round
+expect_flow flow.good {} {
+    violations     0
+    setup_slack_ns 12.5
+    hold_slack_ns  0.15
+} {}
+expect_flow flow.swapped [list \
+    [list $flow_report {^(corner slow\s+setup\s+slack_ns) 12.5000$} {\1 30.0000}] \
+    [list $flow_report {^(corner fast\s+setup\s+slack_ns) 30.0000$} {\1 12.5000}] \
+    [list $flow_report {^(corner slow\s+hold\s+slack_ns) 0.4000$}   {\1 0.1500}] \
+    [list $flow_report {^(corner fast\s+hold\s+slack_ns) 0.1500$}   {\1 0.4000}]] {
+    violations     0
+    setup_slack_ns 12.5
+    hold_slack_ns  0.15
+} {}
+expect_flow flow.negative_setup [list \
+    [list $flow_report {^(corner fast\s+setup\s+slack_ns) 30.0000$} {\1 -0.2500}]] {
+    setup_slack_ns -0.25
+    hold_slack_ns  0.15
+} {}
+
+# The router's last count is taken, not its first
+expect_flow flow.violations [list \
+    [list $flow_route {= 0\.$} {= 1.}] \
+    [list $flow_drc {^ <items>$} " <items>\n  <item>a</item>\n  <item>b</item>"] \
+    [list $flow_report {^antenna_nets 0$} {antenna_nets 1}]] {
+    violations 4
+} {}
+
+foreach {case edit says} [list \
+    truncated_report [list $flow_report {^end$} {}]                       {truncated} \
+    garbled_slack    [list $flow_report {slack_ns 0.1500$} {slack_ns nan}] {printed as 'nan'} \
+    missing_corner   [list $flow_report {^corner fast\s+hold.*$} {}]      {no hold slack at corner fast} \
+    missing_count    [list $flow_report {^antenna_nets 0$} {}]            {no antenna_nets} \
+    unread_line      [list $flow_report {^end$} "worst 1\nend"]           {unread line} \
+    missing_drc      [list $flow_drc]                                     {no file} \
+    truncated_drc    [list $flow_drc {^</report-database>$} {}]           {truncated} \
+    route_unfinished [list $flow_route {^.*DRT-0198.*$} {}]               {ends before the routing completes} \
+    missing_route    [list $flow_route]                                   {no file} \
+    weak_derate      [list $flow_sdc {-late 1.0500} {-late 1.0200}]       {weaker than 1.05} \
+] {
+    expect_flow flow.$case [list $edit] {} [list $says]
+}
+
+proc expect_logic {case edits expected says} {
+    set dir [edited_copy $case logic/good $edits]
+    expect_reduction $case {bench logic.tcl} [list --logs $dir] $expected $says
+}
+
+expect_logic logic.good {} {
+    unknown_outputs 0
+    failures        0
+} {}
+expect_logic logic.counts {
+    {reset_cells_en.log {0 unknown} {2 unknown}}
+    {reset_rtl_clk_ok.log {0 unknown} {1 unknown}}
+    {model.log {50 passed, 0 failed} {46 passed, 4 failed}}
+} {
+    unknown_outputs 3
+    failures        4
+} {}
+foreach {case edit says} {
+    truncated_reset {reset_cells_clk_ok.log {^reset:.*$} {}}                      {has no closing line}
+    short_reset     {reset_rtl_en.log {27 checked} {24 checked}}                 {unequal numbers}
+    garbled_reset   {reset_rtl_en.log {0 unknown} {x unknown}}                   {has no closing line}
+    twice_closed    {model.log {^model:.*$} "model: 50 passed, 0 failed\nmodel: 1 passed, 0 failed"} {2 closing lines}
+    missing_model   {model.log}                                                  {no log}
+    empty_model     {model.log {50 passed} {0 passed}}                           {made no check}
+} {
+    expect_logic logic.$case [list $edit] {} [list $says]
+}
+
+# ----------------------------------------------------------------------------
 #  Sequencer testbench, on the RTL and on the kit-cell netlist
 # ----------------------------------------------------------------------------
 foreach {name image} {seq.rtl build/liftone_seq_tb.vvp seq.cells build/liftone_seq_gl_tb.vvp} {

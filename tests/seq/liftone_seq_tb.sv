@@ -12,6 +12,7 @@ module liftone_seq_tb;
     localparam int HOLD_FALL  = PRE_FALL + 8;
     localparam int VALID_RISE = 2 + 42;
     localparam int LAST_EDGE  = 60;
+    localparam int LOCK_EDGES = 3;
 
     logic clk = 1'b0;
     logic en  = 1'b0;
@@ -101,6 +102,72 @@ module liftone_seq_tb;
         #10 en = 1'b0;
         #1;
         check(is_reset_state(), "reset from inside precharge");
+
+        // clk_ok clears a running sequencer as en does
+        @(negedge clk);
+        #20 en = 1'b1;
+        run_edges(LAST_EDGE);
+        check(valid === 1'b1, "valid before the clock alarm");
+        @(negedge clk);
+        #10 clk_ok = 1'b0;
+        #5;
+        check(is_reset_state(), "reset at clk_ok falling");
+        run_edges(4);
+        check(is_reset_state(), "clk_ok low holds reset with the clock running");
+
+        // Restart when the clock returns
+        @(negedge clk);
+        #20 clk_ok = 1'b1;
+        run_edges(LAST_EDGE);
+        check(pre_rise == PRE_RISE && pre_fall == PRE_FALL, "pre window after clk_ok returns");
+        check(hold_fall == HOLD_FALL, "hold release after clk_ok returns");
+        check(valid_rise == VALID_RISE && valid === 1'b1, "valid after clk_ok returns");
+
+        // A clk_ok dip between two edges still clears
+        @(posedge clk);
+        #20 clk_ok = 1'b0;
+        #20 clk_ok = 1'b1;
+        #1;
+        check(is_reset_state(), "reset from a clk_ok dip shorter than a cycle");
+        run_edges(LAST_EDGE);
+        check(pre_rise == PRE_RISE && valid_rise == VALID_RISE,
+              "full count after a clk_ok dip");
+
+        // lock_ok gates valid through two stages
+        @(negedge clk);
+        #10 en = 1'b0;
+        lock_ok = 1'b0;
+        #200 en = 1'b1;
+        run_edges(LAST_EDGE);
+        check(pre_rise == PRE_RISE && hold_fall == HOLD_FALL, "pre and hold without lock");
+        check(valid_rise == -1 && valid === 1'b0, "no valid without lock");
+        @(negedge clk);
+        lock_ok = 1'b1;
+        run_edges(LOCK_EDGES + 2);
+        check(valid_rise == LOCK_EDGES, "valid three edges after lock_ok rises");
+
+        // A lock_ok dip between two edges is not seen
+        @(posedge clk);
+        #20 lock_ok = 1'b0;
+        #20 lock_ok = 1'b1;
+        run_edges(LOCK_EDGES + 2);
+        check(valid === 1'b1 && pre === 1'b0 && hold === 1'b0, "lock_ok dip between edges ignored");
+
+        // Lock lost while valid
+        @(negedge clk);
+        lock_ok = 1'b0;
+        run_edges(LOCK_EDGES - 1);
+        check(valid === 1'b1, "valid holds for two edges after lock_ok falls");
+        run_edges(1);
+        check(valid === 1'b0 && hold === 1'b0, "valid falls at the third edge, hold stays released");
+        @(negedge clk);
+        lock_ok = 1'b1;
+        run_edges(LOCK_EDGES);
+        check(valid_rise == LOCK_EDGES, "valid returns with the lock");
+        @(negedge clk);
+        #10 en = 1'b0;
+        #5;
+        check(is_reset_state(), "reset after the lock tests");
 
         // No clock, no flag
         clock_on = 1'b0;
