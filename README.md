@@ -108,9 +108,41 @@ The drawn integrators pass their own configurations (`signoff run
 signoff/integ.toml` and `signoff/integ_out.toml`, SIGNOFF PASS each):
 integ's 2 MHz over 10 MHz gain is at most 1.23 and integ_out's gain at
 10 MHz lies from 3.03 to 3.56 (limit 2.97 to 3.63), extracted. integ covers
-14,568 um2 and integ_out 26,528 um2. The model, the logic rows, the flow,
-the missing-edge detector and the misses at the crossings are open, as
+14,568 um2 and integ_out 26,528 um2. The model, the logic rows, the
+missing-edge detector and the misses at the crossings are open, as
 signoff/pending lists.
+
+### 2.1 Sequencer logic and flow
+
+The sequencer is taken through the kit's stock OpenROAD flow on sky130hd
+(flow/run.tcl). Timing is judged at the slow (ss_100C_1v60) and fast
+(ff_n40C_1v95) Liberty in one run, with a 10 MHz clock on clk and a 5 %
+derate on early and late paths. The inputs en, clk_ok and lock_ok carry
+false paths, because each enters a two-stage synchroniser. The outputs get
+20 ns of the period for their wiring into the analog blocks. The figures
+below come from `signoff sim signoff/liftone.toml flow` on commit c12e3a4,
+the routed kit-cell layout of the sequencer.
+
+| Figure | Limit | Value | Corner |
+|---|---|---|---|
+| Route, KLayout DRC, antenna, slew and capacitance violations | 0 | 0 | |
+| Worst setup slack (ns) | 0 min | 77.28 | slow |
+| Worst hold slack (ns) | 0 min | 0.198 | fast |
+
+The design maps to 34 cells (499 um2) and is placed in a 60 by 60 um die.
+The flow's own `make lvs` fails as installed on sky130hd, because its deck
+cannot read a resistor of the cells' CDL, and it is not run. The routed
+netlist is therefore not compared with the layout by LVS, and only the
+flow's KLayout DRC and router checks stand for the layout.
+
+The reset test (`make reset-test`, commit c12e3a4) runs the RTL and the
+yosys-mapped netlist with the kit's functional cell models in Icarus. It
+clears the sequencer through en and through clk_ok in turn, with the clock
+stopped low, stopped high and running, and gives unknown_outputs = 0. The
+logic bench, which judges both logic rows, also runs the self-checking
+testbench around the model (tests/seq/liftone_model_tb.sv). It stops with
+a message that the model is missing until model/liftone_model.sv is in,
+so neither logic row is measured yet.
 
 ## 3. Use
 
@@ -128,7 +160,8 @@ GDS of the drawn cells (build/layout), and `make signoff` runs the whole
 sign-off of the macro. Three more targets run sweeps outside CI and record
 them in doc/: `make mismatch` (60 chain samples at tt by default, doc/mismatch.rst),
 `make crossings` (the block benches and the chain at the five crossings of
-bench/crossings.toml, doc/crossings.rst) and `make layout-pictures`. The
+bench/crossings.toml, doc/crossings.rst) and `make layout-pictures`. `make flow` runs the OpenROAD flow into build/flow, and
+`make reset-test` and `make logic` run the sequencer's Icarus tests. The
 design benches preset (the chain with the loop held at the middle of its
 trim) and loop_plant (the loop on an ideal plant) run from the same file,
 for example `signoff sim bench/crossings.toml preset --corner tt`.
@@ -145,6 +178,7 @@ The project needs the following tools on the PATH.
 | Yosys | synthesis of the sequencer to sky130_fd_sc_hd |
 | tclsh | the test runner and the synthesis script's netlist writer |
 | Magic, Netgen, KLayout | the drawn cells, their DRC, extraction and LVS through signoff |
+| OpenROAD and its flow scripts | the sequencer's layout and timing, from the flow in $FLOW_HOME |
 | sky130A | device models, standard cells and Magic's device generators, under $PDK_ROOT |
 
 `.ci/run` installs what is missing from Debian's packages and runs the tests
@@ -157,6 +191,7 @@ built yet is listed in signoff/pending, which CI prints.
 |---|---|
 | ip/ | one SPICE subcircuit per block, and the top level liftone.spice |
 | rtl/ | the sequencer, its d_cosim wrapper, synthesis script and make rules |
+| flow/ | the sequencer's OpenROAD configuration, constraints and report scripts |
 | bench/ | ngspice benches and the measurement includes they share |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | test runner, the sequencer testbench and synthetic cases |
