@@ -7,7 +7,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-set model_sources [list [file join $root model liftone_model.sv]]
+set model_sources [list [file join $root model liftone_model.sv] [file join $root model liftone_blocks.sv]]
 
 # Netlist, clear input and image of each reset run
 set reset_runs {
@@ -128,7 +128,13 @@ foreach source $model_sources {
         fail "the model is missing ($source), so the model testbench cannot run"
     }
 }
-run [file join $work build_model.log] iverilog -g2012 -s liftone_model_tb \
-    -o [file join $work model.vvp] {*}$model_sources rtl/liftone_seq.sv tests/seq/liftone_model_tb.sv
+
+# The model's parameters come from block runs, which write their include
+# into the run folder.
+if {![file isfile [file join $work liftone_params.svh]]} {
+    fail "the model's parameter include liftone_params.svh is missing from $work, so the model testbench cannot run"
+}
+run [file join $work build_model.log] iverilog -g2012 -I $work -s liftone_logic_tb \
+    -o [file join $work model.vvp] {*}$model_sources rtl/liftone_seq.sv tests/seq/liftone_logic_tb.sv
 run [file join $work model.log] vvp -n [file join $work model.vvp]
 model_figure $work

@@ -1,10 +1,10 @@
 // ============================================================================
-//  liftone_model_tb.sv      self-checking testbench of model and sequencer
+//  liftone_logic_tb.sv      self-checking testbench of model and sequencer
 // ============================================================================
 
 `timescale 1ns / 1ps
 
-module liftone_model_tb;
+module liftone_logic_tb;
 
     localparam real PERIOD        = 100.0;
     localparam real SAMPLE        = 0.5;

@@ -140,7 +140,7 @@ yosys-mapped netlist with the kit's functional cell models in Icarus. It
 clears the sequencer through en and through clk_ok in turn, with the clock
 stopped low, stopped high and running, and gives unknown_outputs = 0. The
 logic bench, which judges both logic rows, also runs the self-checking
-testbench around the model (tests/seq/liftone_model_tb.sv). It stops with
+testbench around the model (tests/seq/liftone_logic_tb.sv). It stops with
 a message that the model is missing until model/liftone_model.sv is in,
 so neither logic row is measured yet.
 
