@@ -4,7 +4,7 @@
 
 SIGNOFF_CONFIG := signoff/liftone.toml
 
-.PHONY: all test signoff chain mismatch crossings clean layout layout-pictures
+.PHONY: all test signoff chain mismatch crossings spectrum clean layout layout-pictures
 
 all: rtl layout
 
@@ -77,6 +77,20 @@ build/crossings/%.log: all
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $* --samples 0 \
 	    -j 2 --out build/crossings/$* > $@.part 2>&1 || true
 	mv $@.part $@
+
+# Model spectrum at tt, 1,000 periods, parameters from the block runs at tt.
+# The run prints no hd3_error_db, so signoff exits non-zero by design, and
+# model/spectrum.tcl fails on a missing or truncated dump.
+SPECTRUM_PERIODS := 1000
+
+spectrum: all
+	rm -rf build/spectrum
+	LIFTONE_MODEL_ONLY=1 LIFTONE_MODEL_PERIODS=$(SPECTRUM_PERIODS) \
+	LIFTONE_MODEL_STOP_NS=$$(( 3500 + 100 * $(SPECTRUM_PERIODS) )) \
+	    signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 \
+	    --out build/spectrum > build/spectrum.log 2>&1 || true
+	tclsh model/spectrum.tcl build/spectrum/spec/model/tt/model_dump.txt \
+	    "make spectrum" doc/spectrum.rst build/spectrum.dat
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-#  run.tcl      project tests: measurement include and sequencer RTL
+#  run.tcl      project tests: measurements, model reductions, sequencer
 # ============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -282,6 +282,112 @@ foreach {case says} {
 }
 expect_summary crossings.missing_corner crossings.tcl \
     [list [file join $cases crossings good] test [file join $work crossings.missing_corner.rst] hot warm] {} {{no log}}
+
+# ----------------------------------------------------------------------------
+#  Model reductions: block-run figures and the model's dump
+# ----------------------------------------------------------------------------
+source [file join $root model params.tcl]
+source [file join $root model harmonics.tcl]
+set model_cases [file join $root tests cases model]
+
+proc expect_close {name pairs} {
+    set problems {}
+    foreach {label got want tolerance} $pairs {
+        if {abs($got - $want) > $tolerance} { lappend problems "$label = $got, expected $want +- $tolerance" }
+    }
+    report $name [expr {[llength $problems] == 0}] [join $problems "; "]
+}
+
+proc expect_error {name script says} {
+    set failed [catch {uplevel #0 $script} message]
+    report $name [expr {$failed && [string first $says $message] >= 0}] \
+        [expr {$failed ? "wrong error: $message" : "no error"}]
+}
+
+# 200 mVpp with HD2 at -50 dBc and HD3 at -45 dBc (opposite sign), two periods
+lassign [harmonics::read_dump [file join $model_cases tone.txt]] step samples
+set tone [harmonics::figures [harmonics::spectrum $samples $step 100.0 9]]
+expect_close model.dft_known_tone [list \
+    amplitude [dict get $tone amplitude_vpp] 0.2   1e-6 \
+    hd2       [dict get $tone hd2_dbc]      -50.0 0.01 \
+    hd3       [dict get $tone hd3_dbc]      -45.0 0.01 \
+    sfdr      [dict get $tone sfdr_db]       45.0 0.01 \
+    thd       [dict get $tone thd_dbc]      -43.81 0.02]
+
+expect_error model.dump_truncated {harmonics::read_dump [file join $model_cases truncated.txt]} {dump ends early}
+expect_error model.dump_garbled   {harmonics::read_dump [file join $model_cases garbled.txt]} {is not a number}
+expect_error model.dump_partial_period {
+    lassign [harmonics::read_dump [file join $model_cases partial_period.txt]] step samples
+    harmonics::spectrum $samples $step 100.0 3
+} {not a whole number}
+expect_error model.dump_missing {harmonics::read_dump [file join $model_cases absent.txt]} {no dump}
+
+# Worst model error over the corners, fed in both orders
+foreach {case pairs} {
+    model.worst_rising  {tt 0.8 ff_hot 1.2 ss_cold 2.1}
+    model.worst_falling {ss_cold 2.1 ff_hot 1.2 tt 0.8}
+} {
+    lassign [harmonics::worst $pairs] corner value
+    report $case [expr {$corner eq "ss_cold" && $value == 2.1}] "picked $corner $value"
+}
+expect_error model.worst_garbled {harmonics::worst {tt 0.8 ss_cold nan?}} {is not a number}
+
+# Detector law e = 0.7 A^2 - 8 mV, so the model's law is 1.4 and lock is
+# 213.8 mVpp. A log cut short or printing a figure twice must fail.
+set detector [params::detector [params::read_figures [file join $model_cases good.log] \
+    {detector_error_0 detector_error_60 detector_error_100 detector_error_140 detector_tau}]]
+expect_close model.detector_law [list \
+    law        [dict get $detector law]        1.4     1e-6 \
+    full_scale [dict get $detector full_scale] 0.008   1e-9 \
+    lock_mvpp  [dict get $detector lock_mvpp]  213.809 0.01]
+expect_error model.log_truncated {params::read_figures [file join $model_cases truncated.log] \
+    {detector_error_0 detector_error_60 detector_error_100 detector_error_140 detector_tau}} {no detector_error_100}
+expect_error model.log_twice {params::read_figures [file join $model_cases twice.log] {detector_error_0}} {printed 2 times}
+
+# A stage with known gm, C, G, coupling corner and cubic term, forward
+# computed, must come back. A swapped sign of the 10 MHz phase gives no
+# lossy integrator and must fail.
+proc synthetic_stage {gm cap loss corner k3 amplitude exponent} {
+    set pi 3.14159265358979
+    set w  [expr {2*$pi*10e6}]
+    foreach f {2e6 30e6} name {i_short_2 i_short_30} {
+        set x [expr {$f/$corner}]
+        set figures($name) [expr {$gm*$x/sqrt(1 + $x*$x)}]
+    }
+    set x [expr {10e6/$corner}]
+    set hp_re [expr {$x*$x/(1 + $x*$x)}]
+    set hp_im [expr {$x/(1 + $x*$x)}]
+    set d  [expr {$loss*$loss + $w*$w*$cap*$cap}]
+    set z_re [expr {$gm*$loss/$d}]
+    set z_im [expr {-$gm*$w*$cap/$d}]
+    set h_re [expr {$hp_re*$z_re - $hp_im*$z_im}]
+    set h_im [expr {$hp_re*$z_im + $hp_im*$z_re}]
+    set gate [expr {$amplitude*hypot($hp_re, $hp_im)}]
+    set z_ratio [expr {hypot($loss, 3*$w*$cap)/hypot($loss, $w*$cap)}]
+    dict create i_short_2 $figures(i_short_2) i_short_30 $figures(i_short_30) \
+        h10_re $h_re h10_im $h_im i_short_30_high [expr {$figures(i_short_30)*pow(1.3, $exponent)}] \
+        hd3_out [expr {$k3*$gate*$gate/4/$z_ratio}]
+}
+set known [synthetic_stage 120e-6 2e-12 80e-6 3.5e6 2.0 0.06 0.5]
+set stage [params::stage $known 0.06 1.0]
+expect_close model.stage_known [list \
+    gm     [dict get $stage gm]         120e-6 1e-9 \
+    c      [dict get $stage c]          2e-12  1e-16 \
+    g      [dict get $stage g]          80e-6  1e-9 \
+    corner [dict get $stage corner_mhz] 3.5    1e-4 \
+    k3     [dict get $stage k3]         2.0    1e-4 \
+    gm_exp [dict get $stage gm_exp]     0.5    1e-6]
+set scaled [params::stage $known 0.06 2.0]
+expect_close model.stage_tail_scaled [list gm [dict get $scaled gm] [expr {120e-6*sqrt(2)}] 1e-9]
+dict set known h10_im [expr {-[dict get $known h10_im]}]
+expect_error model.stage_swapped_phase {params::stage $known 0.06 1.0} {no lossy integrator}
+
+# Stage 1: 27 uA into 7 pF with a 200 kOhm leak
+set pp [params::triangle_pp 27e-6 7e-12 100e-9 200e3]
+set slew [params::slew [dict create slew_current 27e-6 slew_slope [expr {27e-6/7e-12}] triangle_pp $pp]]
+expect_close model.slew_known [list \
+    c [dict get $slew c] 7e-12 1e-18 \
+    r [dict get $slew r] 200e3 1.0]
 
 # ----------------------------------------------------------------------------
 #  Sequencer testbench, on the RTL and on the kit-cell netlist

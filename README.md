@@ -123,6 +123,11 @@ make chain
 make test
 ```
 
+`make spectrum` runs the real-number model (model/) at tt for 1,000 tone
+periods, with its parameters from the block runs at tt, and writes HD2 to
+HD9, SFDR and THD into doc/spectrum.rst and the plot data into
+build/spectrum.dat. These are model figures.
+
 `make` builds the sequencer's Icarus image, its kit-cell netlist and the
 GDS of the drawn cells (build/layout), and `make signoff` runs the whole
 sign-off of the macro. Three more targets run sweeps outside CI and record
