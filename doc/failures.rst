@@ -488,3 +488,29 @@ summing node is now parked at vss while enb is high. The wake error became
 0.02, 0.15 and 0.81 % at tt, ss_cold and ff_hot, and the time to 5 % of
 final 2.3, 2.8 and 3.2 us. The startup bench then gave 2.1 and 3.5 us at
 tt, 1.9 and 2.9 us at ss_cold and 2.6 and 3.6 us at ff_hot.
+
+39. Model stage gain from a shared tail reference
+=================================================
+
+The first model run at tt gave 34 mVpp against 203 mVpp from the short
+transistor chain (model bench, schematic with integ and integ_out
+extracted). Each linear stage of the model had a gain of 0.59 at 10 MHz,
+against 0.78 to 0.96 in the stage bench. The stage block run fed its stage
+and the next stage, which is its load, from one reference current, so each
+ran at half its tail. The load stage now has its own reference, and the
+gain at 10 MHz became 0.84.
+
+40. Model loop rate read from an unsettled detector
+===================================================
+
+With the gain mended the model reached 168 mVpp at tt against 203 mVpp,
+because its loop climbed from the preset about four times slower than the
+transistors'. Both start near 154 mVpp when hold falls, 24 % short of final
+as the chain bench's preset_error_pct also says. The loop block run read
+the integrator's rate while the detector's vsig was still coming down from
+its kick at enable, about 66 mV above vref, so the op-amp sat at its rail
+and the rate it gave was that of a saturated integrator. The loop run now
+drives the integrator from vref plus 2 mV through 20 kOhm and takes the
+summing node's drift off the output's. The model then gave 205.6 mVpp and
+an HD3 of -58.7 dBc at tt (model only, against -56.2 dBc from the
+transistors).

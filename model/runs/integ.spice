@@ -78,8 +78,8 @@ print i_short_30_high
 alterparam tail_ref = 2.37u
 reset
 
-* Cubic term from the large-signal tone, last period of 1.5 us
-tran 0.1n 1.5u 0 0.1n
+* Cubic term from the large-signal tone, last period of 1 us
+tran 0.2n 1u 0 0.2n
 let vout = v(outp) - v(outn)
 fourier 10meg vout
 let hd3_out = fourier11[1][3]/fourier11[1][1]

@@ -3,7 +3,7 @@
 * ============================================================================
 
 vdd      vdd     0 {vdd}
-ven      en      0 {vdd}
+ven      en      0 pwl(0 0 0.2u 0 0.21u {vdd})
 ibias    0       ibias 10u
 ribias   ibias   0 10meg
 vsq      sq_src  0 pulse(0 {vdd} 0 10n 10n 40n 100n)
@@ -33,16 +33,18 @@ x2       vdd 0 o1p o1n cm1 o2p o2n cm2 it2 vcm preoff prebon integ
 
 .control
 set num_threads=1
-tran 0.2n 2u 0 0.2n
+* From power-down, as the master starts in the chain. Its stage-1 current
+* takes up to 1.4 us to settle within 1 %.
+tran 0.2n 3u 0 0.2n
 
 * Reference current over the last cycle; the tail is four of its fingers
-meas tran slew_ref avg i(vit1) from=1.9u to=2u
+meas tran slew_ref avg i(vit1) from=2.9u to=3u
 let slew_current = 4*abs(slew_ref)
 
 * Triangle over the last cycle, and its slope between 30 and 70 % of a ramp
 let vd = v(o1p) - v(o1n)
-meas tran tri_max max vd from=1.9u to=2u
-meas tran tri_min min vd from=1.9u to=2u
+meas tran tri_max max vd from=2.9u to=3u
+meas tran tri_min min vd from=2.9u to=3u
 let triangle_pp = tri_max - tri_min
 let level_low  = tri_min + 0.3*triangle_pp
 let level_high = tri_min + 0.7*triangle_pp
