@@ -68,9 +68,9 @@ proc reset_figure {dir} {
 }
 
 proc model_figure {dir} {
-    set log [file join $dir model.log]
-    lassign [closing $log {^model: (\d+) passed, (\d+) failed$}] passed failed
-    if {$passed + $failed == 0} { fail "model.log made no check" }
+    set log [file join $dir logic.log]
+    lassign [closing $log {^logic: (\d+) passed, (\d+) failed$}] passed failed
+    if {$passed + $failed == 0} { fail "logic.log made no check" }
     puts "failures = $failed"
 }
 
@@ -129,12 +129,23 @@ foreach source $model_sources {
     }
 }
 
-# The model's parameters come from block runs, which write their include
-# into the run folder.
-if {![file isfile [file join $work liftone_params.svh]]} {
-    fail "the model's parameter include liftone_params.svh is missing from $work, so the model testbench cannot run"
+# Model parameters at tt
+# The model's own bench makes liftone_params.svh from the block runs in the
+# run folder. LIFTONE_MODEL_ONLY keeps it from the transistor chain, which
+# the logic bench does not need.
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
+    if {![info exists ::env($name)]} {
+        fail "$name is not set, so the model's block runs cannot make its parameters"
+    }
 }
-run [file join $work build_model.log] iverilog -g2012 -I $work -s liftone_logic_tb \
-    -o [file join $work model.vvp] {*}$model_sources rtl/liftone_seq.sv tests/seq/liftone_logic_tb.sv
-run [file join $work model.log] vvp -n [file join $work model.vvp]
+set ::env(SIGNOFF_DIR) $work
+set ::env(LIFTONE_MODEL_ONLY) 1
+run [file join $work model_params.log] tclsh [file join $root model bench.tcl]
+if {![file isfile [file join $work liftone_params.svh]]} {
+    fail "the model's block runs wrote no liftone_params.svh, see [file join $work model_params.log]"
+}
+
+run [file join $work build_logic.log] iverilog -g2012 -I $work -s liftone_logic_tb \
+    -o [file join $work logic.vvp] {*}$model_sources rtl/liftone_seq.sv tests/seq/liftone_logic_tb.sv
+run [file join $work logic.log] vvp -n [file join $work logic.vvp]
 model_figure $work

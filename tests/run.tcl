@@ -405,7 +405,7 @@ expect_logic logic.good {} {
 expect_logic logic.counts {
     {reset_cells_en.log {0 unknown} {2 unknown}}
     {reset_rtl_clk_ok.log {0 unknown} {1 unknown}}
-    {model.log {50 passed, 0 failed} {46 passed, 4 failed}}
+    {logic.log {50 passed, 0 failed} {46 passed, 4 failed}}
 } {
     unknown_outputs 3
     failures        4
@@ -414,9 +414,9 @@ foreach {case edit says} {
     truncated_reset {reset_cells_clk_ok.log {^reset:.*$} {}}                      {has no closing line}
     short_reset     {reset_rtl_en.log {27 checked} {24 checked}}                 {unequal numbers}
     garbled_reset   {reset_rtl_en.log {0 unknown} {x unknown}}                   {has no closing line}
-    twice_closed    {model.log {^model:.*$} "model: 50 passed, 0 failed\nmodel: 1 passed, 0 failed"} {2 closing lines}
-    missing_model   {model.log}                                                  {no log}
-    empty_model     {model.log {50 passed} {0 passed}}                           {made no check}
+    twice_closed    {logic.log {^logic:.*$} "logic: 50 passed, 0 failed\nlogic: 1 passed, 0 failed"} {2 closing lines}
+    missing_model   {logic.log}                                                  {no log}
+    empty_model     {logic.log {50 passed} {0 passed}}                           {made no check}
 } {
     expect_logic logic.$case [list $edit] {} [list $says]
 }

@@ -52,11 +52,11 @@ module liftone_logic_tb;
         #(PERIOD / 2) if (clock_on) sq_in = 1'b0;
     end
 
-    // Missing-edge detector
+    // Missing-edge detector, retriggered by either edge
     // clk_ok rises 1 ns after an edge, as the one-shot does, to keep its
     // release off the clock edge that the synchroniser samples.
     realtime last_edge = -1.0e9;
-    always @(posedge sq_in) begin
+    always @(sq_in) begin
         last_edge = $realtime;
         #1 clk_ok = 1'b1;
     end
@@ -264,6 +264,10 @@ module liftone_logic_tb;
         disable_and_rest();
 
         // Clock stopped high after tone_valid, then back
+        // Nothing clears tone_valid until clk_ok falls, so the tone is not
+        // judged against it over the missing-edge time, only the fall is.
+        // The clock returns with a falling edge, which restores clk_ok one
+        // rising edge sooner than in the case above.
         enable_between_edges();
         #(100 * PERIOD);
         check(tone_valid === 1'b1, "tone_valid before the clock stops");
@@ -276,7 +280,7 @@ module liftone_logic_tb;
         clock_on = 1'b1;
         mark();
         #(100 * PERIOD);
-        check_sequence("clock back after tone_valid", 1);
+        check_sequence("clock back after tone_valid", 0);
         check_near_final("clock back after tone_valid");
         disable_and_rest();
 
@@ -294,7 +298,7 @@ module liftone_logic_tb;
         check_near_final("bias returned");
         disable_and_rest();
 
-        $display("model: %0d passed, %0d failed", passed, failed);
+        $display("logic: %0d passed, %0d failed", passed, failed);
         $finish;
     end
 
