@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-#  run.tcl      project tests: measurement include and sequencer RTL
+#  run.tcl      project tests: measurements, model reductions, sequencer
 # ============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -340,6 +340,250 @@ foreach {case says} {
 } {
     expect_plots $case {} [list $says]
 }
+
+# ----------------------------------------------------------------------------
+#  Flow figures and logic logs on synthetic reports
+# ----------------------------------------------------------------------------
+# Each case copies a good set of reports and edits it. An edit is
+# {FILE PATTERN REPLACEMENT}, or {FILE} alone to delete the file.
+proc edited_copy {case source edits} {
+    global root work
+    set dir [file join $work $case]
+    file delete -force $dir
+    file copy [file join $root tests cases $source] $dir
+    foreach edit $edits {
+        set path [file join $dir [lindex $edit 0]]
+        if {[llength $edit] == 1} {
+            file delete $path
+            continue
+        }
+        lassign $edit name pattern replacement
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        if {![regsub -line -- $pattern $text $replacement text]} {
+            error "$case: no '$pattern' in $name"
+        }
+        set handle [open $path w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    return $dir
+}
+
+proc expect_reduction {case script arguments expected says} {
+    global root
+    set status [catch {exec tclsh [file join $root {*}$script] {*}$arguments 2>@1} log]
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    set problems {}
+    if {[llength $expected] > 0} {
+        if {$status != 0} { lappend problems "failed: $log" }
+        foreach {name value} $expected {
+            if {![dict exists $figures $name]} {
+                lappend problems "$name missing"
+            } elseif {abs([dict get $figures $name] - $value) > 1e-3} {
+                lappend problems "$name = [dict get $figures $name], expected $value"
+            }
+        }
+    } elseif {$status == 0} {
+        lappend problems "passed on a broken input"
+    }
+    foreach text $says {
+        if {[string first $text $log] < 0} { lappend problems "no line '$text'" }
+    }
+    report $case [expr {[llength $problems] == 0}] [join $problems "; "]
+}
+
+set flow_report  reports/sky130hd/liftone_seq/base/6_liftone.rpt
+set flow_drc     reports/sky130hd/liftone_seq/base/6_drc.lyrdb
+set flow_route   logs/sky130hd/liftone_seq/base/5_2_route.log
+set flow_sdc     results/sky130hd/liftone_seq/base/6_1_fill.sdc
+
+proc expect_flow {case edits expected says} {
+    set dir [edited_copy $case flow/good $edits]
+    expect_reduction $case {flow figures.tcl} [list $dir] $expected $says
+}
+
+# Setup worst at slow and hold worst at fast, then the other way round
+expect_flow flow.good {} {
+    violations     0
+    setup_slack_ns 12.5
+    hold_slack_ns  0.15
+} {}
+expect_flow flow.swapped [list \
+    [list $flow_report {^(corner slow\s+setup\s+slack_ns) 12.5000$} {\1 30.0000}] \
+    [list $flow_report {^(corner fast\s+setup\s+slack_ns) 30.0000$} {\1 12.5000}] \
+    [list $flow_report {^(corner slow\s+hold\s+slack_ns) 0.4000$}   {\1 0.1500}] \
+    [list $flow_report {^(corner fast\s+hold\s+slack_ns) 0.1500$}   {\1 0.4000}]] {
+    violations     0
+    setup_slack_ns 12.5
+    hold_slack_ns  0.15
+} {}
+expect_flow flow.negative_setup [list \
+    [list $flow_report {^(corner fast\s+setup\s+slack_ns) 30.0000$} {\1 -0.2500}]] {
+    setup_slack_ns -0.25
+    hold_slack_ns  0.15
+} {}
+
+# The router's last count is taken, not its first
+expect_flow flow.violations [list \
+    [list $flow_route {= 0\.$} {= 1.}] \
+    [list $flow_drc {^ <items>$} " <items>\n  <item>a</item>\n  <item>b</item>"] \
+    [list $flow_report {^antenna_nets 0$} {antenna_nets 1}]] {
+    violations 4
+} {}
+
+foreach {case edit says} [list \
+    truncated_report [list $flow_report {^end$} {}]                       {truncated} \
+    garbled_slack    [list $flow_report {slack_ns 0.1500$} {slack_ns nan}] {printed as 'nan'} \
+    missing_corner   [list $flow_report {^corner fast\s+hold.*$} {}]      {no hold slack at corner fast} \
+    missing_count    [list $flow_report {^antenna_nets 0$} {}]            {no antenna_nets} \
+    unread_line      [list $flow_report {^end$} "worst 1\nend"]           {unread line} \
+    missing_drc      [list $flow_drc]                                     {no file} \
+    truncated_drc    [list $flow_drc {^</report-database>$} {}]           {truncated} \
+    route_unfinished [list $flow_route {^.*DRT-0198.*$} {}]               {ends before the routing completes} \
+    missing_route    [list $flow_route]                                   {no file} \
+    weak_derate      [list $flow_sdc {-late 1.0500} {-late 1.0200}]       {weaker than 1.05} \
+] {
+    expect_flow flow.$case [list $edit] {} [list $says]
+}
+
+proc expect_logic {case edits expected says} {
+    set dir [edited_copy $case logic/good $edits]
+    expect_reduction $case {bench logic.tcl} [list --logs $dir] $expected $says
+}
+
+expect_logic logic.good {} {
+    unknown_outputs 0
+    failures        0
+} {}
+expect_logic logic.counts {
+    {reset_cells_en.log {0 unknown} {2 unknown}}
+    {reset_rtl_clk_ok.log {0 unknown} {1 unknown}}
+    {logic.log {50 passed, 0 failed} {46 passed, 4 failed}}
+} {
+    unknown_outputs 3
+    failures        4
+} {}
+foreach {case edit says} {
+    truncated_reset {reset_cells_clk_ok.log {^reset:.*$} {}}                      {has no closing line}
+    short_reset     {reset_rtl_en.log {27 checked} {24 checked}}                 {unequal numbers}
+    garbled_reset   {reset_rtl_en.log {0 unknown} {x unknown}}                   {has no closing line}
+    twice_closed    {logic.log {^logic:.*$} "logic: 50 passed, 0 failed\nlogic: 1 passed, 0 failed"} {2 closing lines}
+    missing_model   {logic.log}                                                  {no log}
+    empty_model     {logic.log {50 passed} {0 passed}}                           {made no check}
+} {
+    expect_logic logic.$case [list $edit] {} [list $says]
+}
+
+# ----------------------------------------------------------------------------
+#  Model reductions: block-run figures and the model's dump
+# ----------------------------------------------------------------------------
+source [file join $root model params.tcl]
+source [file join $root model harmonics.tcl]
+set model_cases [file join $root tests cases model]
+
+proc expect_close {name pairs} {
+    set problems {}
+    foreach {label got want tolerance} $pairs {
+        if {abs($got - $want) > $tolerance} { lappend problems "$label = $got, expected $want +- $tolerance" }
+    }
+    report $name [expr {[llength $problems] == 0}] [join $problems "; "]
+}
+
+proc expect_error {name script says} {
+    set failed [catch {uplevel #0 $script} message]
+    report $name [expr {$failed && [string first $says $message] >= 0}] \
+        [expr {$failed ? "wrong error: $message" : "no error"}]
+}
+
+# 200 mVpp with HD2 at -50 dBc and HD3 at -45 dBc (opposite sign), two periods
+lassign [harmonics::read_dump [file join $model_cases tone.txt]] step samples
+set tone [harmonics::figures [harmonics::spectrum $samples $step 100.0 9]]
+expect_close model.dft_known_tone [list \
+    amplitude [dict get $tone amplitude_vpp] 0.2   1e-6 \
+    hd2       [dict get $tone hd2_dbc]      -50.0 0.01 \
+    hd3       [dict get $tone hd3_dbc]      -45.0 0.01 \
+    sfdr      [dict get $tone sfdr_db]       45.0 0.01 \
+    thd       [dict get $tone thd_dbc]      -43.81 0.02]
+
+expect_error model.dump_truncated {harmonics::read_dump [file join $model_cases truncated.txt]} {dump ends early}
+expect_error model.dump_garbled   {harmonics::read_dump [file join $model_cases garbled.txt]} {is not a number}
+expect_error model.dump_partial_period {
+    lassign [harmonics::read_dump [file join $model_cases partial_period.txt]] step samples
+    harmonics::spectrum $samples $step 100.0 3
+} {not a whole number}
+expect_error model.dump_missing {harmonics::read_dump [file join $model_cases absent.txt]} {no dump}
+
+# Worst model error over the corners, fed in both orders
+foreach {case pairs} {
+    model.worst_rising  {tt 0.8 ff_hot 1.2 ss_cold 2.1}
+    model.worst_falling {ss_cold 2.1 ff_hot 1.2 tt 0.8}
+} {
+    lassign [harmonics::worst $pairs] corner value
+    report $case [expr {$corner eq "ss_cold" && $value == 2.1}] "picked $corner $value"
+}
+expect_error model.worst_garbled {harmonics::worst {tt 0.8 ss_cold nan?}} {is not a number}
+
+# Detector law e = 0.7 A^2 - 8 mV, so the model's law is 1.4 and lock is
+# 213.8 mVpp. A log cut short or printing a figure twice must fail.
+set detector [params::detector [params::read_figures [file join $model_cases good.log] \
+    {detector_error_0 detector_error_60 detector_error_100 detector_error_140 detector_tau}]]
+expect_close model.detector_law [list \
+    law        [dict get $detector law]        1.4     1e-6 \
+    full_scale [dict get $detector full_scale] 0.008   1e-9 \
+    lock_mvpp  [dict get $detector lock_mvpp]  213.809 0.01]
+expect_error model.log_truncated {params::read_figures [file join $model_cases truncated.log] \
+    {detector_error_0 detector_error_60 detector_error_100 detector_error_140 detector_tau}} {no detector_error_100}
+expect_error model.log_twice {params::read_figures [file join $model_cases twice.log] {detector_error_0}} {printed 2 times}
+
+# A stage with known gm, C, G, coupling corner and cubic term, forward
+# computed, must come back. A swapped sign of the 10 MHz phase gives no
+# lossy integrator and must fail.
+proc synthetic_stage {gm cap loss corner k3 amplitude exponent} {
+    set pi 3.14159265358979
+    set w  [expr {2*$pi*10e6}]
+    foreach f {2e6 30e6} name {i_short_2 i_short_30} {
+        set x [expr {$f/$corner}]
+        set figures($name) [expr {$gm*$x/sqrt(1 + $x*$x)}]
+    }
+    set x [expr {10e6/$corner}]
+    set hp_re [expr {$x*$x/(1 + $x*$x)}]
+    set hp_im [expr {$x/(1 + $x*$x)}]
+    set d  [expr {$loss*$loss + $w*$w*$cap*$cap}]
+    set z_re [expr {$gm*$loss/$d}]
+    set z_im [expr {-$gm*$w*$cap/$d}]
+    set h_re [expr {$hp_re*$z_re - $hp_im*$z_im}]
+    set h_im [expr {$hp_re*$z_im + $hp_im*$z_re}]
+    set gate [expr {$amplitude*hypot($hp_re, $hp_im)}]
+    set z_ratio [expr {hypot($loss, 3*$w*$cap)/hypot($loss, $w*$cap)}]
+    dict create i_short_2 $figures(i_short_2) i_short_30 $figures(i_short_30) \
+        h10_re $h_re h10_im $h_im i_short_30_high [expr {$figures(i_short_30)*pow(1.3, $exponent)}] \
+        hd3_out [expr {$k3*$gate*$gate/4/$z_ratio}]
+}
+set known [synthetic_stage 120e-6 2e-12 80e-6 3.5e6 2.0 0.06 0.5]
+set stage [params::stage $known 0.06 1.0]
+expect_close model.stage_known [list \
+    gm     [dict get $stage gm]         120e-6 1e-9 \
+    c      [dict get $stage c]          2e-12  1e-16 \
+    g      [dict get $stage g]          80e-6  1e-9 \
+    corner [dict get $stage corner_mhz] 3.5    1e-4 \
+    k3     [dict get $stage k3]         2.0    1e-4 \
+    gm_exp [dict get $stage gm_exp]     0.5    1e-6]
+set scaled [params::stage $known 0.06 2.0]
+expect_close model.stage_tail_scaled [list gm [dict get $scaled gm] [expr {120e-6*sqrt(2)}] 1e-9]
+dict set known h10_im [expr {-[dict get $known h10_im]}]
+expect_error model.stage_swapped_phase {params::stage $known 0.06 1.0} {no lossy integrator}
+
+# Stage 1: 27 uA into 7 pF with a 200 kOhm leak
+set pp [params::triangle_pp 27e-6 7e-12 100e-9 200e3]
+set slew [params::slew [dict create slew_current 27e-6 slew_slope [expr {27e-6/7e-12}] triangle_pp $pp]]
+expect_close model.slew_known [list \
+    c [dict get $slew c] 7e-12 1e-18 \
+    r [dict get $slew r] 200e3 1.0]
 
 # ----------------------------------------------------------------------------
 #  Sequencer testbench, on the RTL and on the kit-cell netlist

@@ -108,9 +108,59 @@ The drawn integrators pass their own configurations (`signoff run
 signoff/integ.toml` and `signoff/integ_out.toml`, SIGNOFF PASS each):
 integ's 2 MHz over 10 MHz gain is at most 1.23 and integ_out's gain at
 10 MHz lies from 3.03 to 3.56 (limit 2.97 to 3.63), extracted. integ covers
-14,568 um2 and integ_out 26,528 um2. The model, the logic rows, the flow,
-the missing-edge detector and the misses at the crossings are open, as
-signoff/pending lists.
+14,568 um2 and integ_out 26,528 um2. The model, the missing-edge
+detector and the misses at the crossings are open, as signoff/pending
+lists.
+
+### 2.1 Sequencer logic and flow
+
+The sequencer is taken through the kit's stock OpenROAD flow on sky130hd
+(flow/run.tcl). Timing is judged at the slow (ss_100C_1v60) and fast
+(ff_n40C_1v95) Liberty in one run, with a 10 MHz clock on clk and a 5 %
+derate on early and late paths. The inputs en, clk_ok and lock_ok carry
+false paths, because each enters a two-stage synchroniser. The outputs get
+20 ns of the period for their wiring into the analog blocks. The figures
+below come from `signoff sim signoff/liftone.toml flow` on commit c12e3a4,
+the routed kit-cell layout of the sequencer.
+
+| Figure | Limit | Value | Corner |
+|---|---|---|---|
+| Route, KLayout DRC, antenna, slew and capacitance violations | 0 | 0 | |
+| Worst setup slack (ns) | 0 min | 77.28 | slow |
+| Worst hold slack (ns) | 0 min | 0.198 | fast |
+
+The design maps to 34 cells (499 um2) and is placed in a 60 by 60 um die.
+The flow's own `make lvs` fails as installed on sky130hd, because its deck
+cannot read a resistor of the cells' CDL, and it is not run. The routed
+netlist is therefore not compared with the layout by LVS, and only the
+flow's KLayout DRC and router checks stand for the layout.
+
+The logic bench (bench/logic.tcl) judges both logic rows in Icarus. Its
+reset test runs the RTL and the yosys-mapped netlist with the kit's
+functional cell models. It clears the sequencer through en and through
+clk_ok in turn, with the clock stopped low, stopped high and running, and
+counts every output that is unknown afterwards. Its self-checking testbench
+(tests/seq/liftone_logic_tb.sv) runs the model, with parameters from the
+model's block runs at tt, beside the sequencer. It covers a normal wake-up,
+en pulses shorter than a cycle and shorter than the count, the clock
+stopping before and after tone_valid and returning, and a missing bias. It
+checks pre, hold and tone_valid in input cycles, and that tone_valid is
+high only while the tone is within 5 % of its final amplitude. The figures
+below come from `signoff sim signoff/liftone.toml logic` on commit 29167f6
+(model, RTL and kit cells).
+
+| Figure | Limit | Value |
+|---|---|---|
+| Unknown outputs after reset | 0 | 0 |
+| Failed checks of the logic testbench | 0 | 0 (50 checks) |
+| tone_valid after en (input cycles) | 50 | 44 |
+| Amplitude at tone_valid against final (mVpp) | within 5 % | 205.8 of 205.8 |
+
+In the same run, when the clock stops high after tone_valid, the model's
+tone grows to about 364 mVpp within 200 ns, and tone_valid stays high until the
+missing-edge detector times out after 300 ns. The testbench checks that
+tone_valid falls within four periods of the last edge and does not judge
+the amplitude over that interval.
 
 ## 3. Use
 
@@ -123,12 +173,18 @@ make chain
 make test
 ```
 
+`make spectrum` runs the real-number model (model/) at tt for 1,000 tone
+periods, with its parameters from the block runs at tt, and writes HD2 to
+HD9, SFDR and THD into doc/spectrum.rst and the plot data into
+build/spectrum.dat. These are model figures.
+
 `make` builds the sequencer's Icarus image, its kit-cell netlist and the
 GDS of the drawn cells (build/layout), and `make signoff` runs the whole
 sign-off of the macro. Three more targets run sweeps outside CI and record
 them in doc/: `make mismatch` (60 chain samples at tt by default, doc/mismatch.rst),
 `make crossings` (the block benches and the chain at the five crossings of
-bench/crossings.toml, doc/crossings.rst) and `make layout-pictures`. The
+bench/crossings.toml, doc/crossings.rst) and `make layout-pictures`. `make flow` runs the OpenROAD flow into build/flow, and
+`make reset-test` and `make logic` run the sequencer's Icarus tests. The
 design benches preset (the chain with the loop held at the middle of its
 trim) and loop_plant (the loop on an ideal plant) run from the same file,
 for example `signoff sim bench/crossings.toml preset --corner tt`.
@@ -146,6 +202,7 @@ The project needs the following tools on the PATH.
 | tclsh | the test runner and the synthesis script's netlist writer |
 | gnuplot | the datasheet plots (bench/plots.tcl) and their tests |
 | Magic, Netgen, KLayout | the drawn cells, their DRC, extraction and LVS through signoff |
+| OpenROAD and its flow scripts | the sequencer's layout and timing, from the flow in $FLOW_HOME |
 | sky130A | device models, standard cells and Magic's device generators, under $PDK_ROOT |
 
 `.ci/run` installs what is missing from Debian's packages and runs the tests
@@ -158,6 +215,7 @@ built yet is listed in signoff/pending, which CI prints.
 |---|---|
 | ip/ | one SPICE subcircuit per block, and the top level liftone.spice |
 | rtl/ | the sequencer, its d_cosim wrapper, synthesis script and make rules |
+| flow/ | the sequencer's OpenROAD configuration, constraints and report scripts |
 | bench/ | ngspice benches and the measurement includes they share |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | test runner, the sequencer testbench and synthetic cases |
