@@ -86,7 +86,7 @@ noise: all
 # Datasheet plots in doc/, from a sign-off run (make signoff) and the
 # model's spectrum (make spectrum), remade by hand after either changes
 SIGNOFF_OUT    := build/signoff/liftone
-SPECTRUM_TABLE := build/spectrum/harmonics.txt
+SPECTRUM_TABLE := build/spectrum.dat
 
 plots:
 	tclsh bench/plots.tcl $(SIGNOFF_OUT) $(SPECTRUM_TABLE) build/plots

@@ -76,20 +76,25 @@ proc read_amplitudes {csv_file} {
     return [list $corners [lsort -integer -index 0 $samples]]
 }
 
-# Harmonic table of the model: "harmonic dbc" lines, 2 to 9
+# Harmonic table of the model from make spectrum: "harmonic frequency_mhz
+# level_dbc" lines, the fundamental first, then 2 to 9
 proc read_spectrum {path} {
     set harmonics {}
     foreach line [split [read_text $path] \n] {
         if {[regexp {^\s*(#|$)} $line]} continue
-        if {![regexp {^\s*(\d+)\s+(\S+)\s*$} $line -> order level] || ![is_number $level]} {
+        if {![regexp {^\s*(\d+)\s+(\S+)\s+(\S+)\s*$} $line -> order frequency level]
+                || ![is_number $frequency] || ![is_number $level]} {
             error "$path: unreadable line '$line'"
+        }
+        if {$order != [llength $harmonics] + 1} {
+            error "$path: harmonic $order out of order"
         }
         lappend harmonics [list $order $level]
     }
-    if {[llength $harmonics] < 8} {
-        error "$path: [llength $harmonics] harmonics, expected 2 to 9"
+    if {[llength $harmonics] < 9} {
+        error "$path: [llength $harmonics] harmonics, expected 1 to 9"
     }
-    return $harmonics
+    return [lrange $harmonics 1 end]
 }
 
 # ----------------------------------------------------------------------------
@@ -189,12 +194,12 @@ if {[catch {
     plot "$common
         set output '[file join $out_dir spectrum.png]'
         set xlabel 'harmonic of 10 MHz'
-        set ylabel 'level (dBc)'
-        set yrange \[-140:0\]
+        set ylabel 'model level (dBc)'
+        set yrange \[-200:0\]
         set xrange \[0.5:9.5\]
         set xtics 1
-        plot '< echo 1 0' using 1:(-140):(0):(\$2+140) with vectors nohead lw 10 lc rgb '#204080' title 'fundamental', \
-             '$data' using 1:(-140):(0):(\$2+140) with vectors nohead lw 10 lc rgb '#a04020' title 'harmonics'"
+        plot '< echo 1 0' using 1:(-200):(0):(\$2+200) with vectors nohead lw 10 lc rgb '#204080' title 'fundamental', \
+             '$data' using 1:(-200):(0):(\$2+200) with vectors nohead lw 10 lc rgb '#a04020' title 'harmonics'"
 } message]} {
     puts stderr "plots: $message"
     exit 1

@@ -331,7 +331,7 @@ expect_plots good {
     amplitude.txt        1 {1 196 ss_cold}
     amplitude.txt        5 {3.0 215 sample}
     amplitude.txt        6 {4.0 190 sample}
-    spectrum.txt         1 {3 -58}
+    spectrum.txt         1 {3 -58.00}
 } {}
 foreach {case says} {
     gap       {envelope cycle 6 out of order}
