@@ -57,6 +57,9 @@ append text "parameters taken from the block runs at tt. The harmonics come from
 append text "of its last $periods tone periods, sampled every [format %.1f $step] ns, which start\n"
 append text "1.5 us after the loop is released. These are model figures, not transistor\n"
 append text "figures. They were made by \"$command\" on commit $commit.\n\n"
+append text "The model's stages are exactly symmetric and carry no mismatch or tail\n"
+append text "ripple, so its even harmonics lie at the numerical floor of the DFT. The\n"
+append text "transistor HD2 under mismatch is given by the chain bench.\n\n"
 append text "The figures of the model are given in the table below.\n\n"
 append text "=========== ========== ======\nFigure      Model      Unit\n=========== ========== ======\n"
 foreach row $rows {
