@@ -69,7 +69,7 @@ proc block_run {name wanted} {
 set stage_figures {i_short_2 i_short_30 h10_re h10_im i_short_30_high hd3_out}
 
 if {[catch {
-    set loop     [block_run loop {loop_preset_v loop_k loop_gain loop_tail_ua loop_vcm_v}]
+    set loop     [params::loop [block_run loop {loop_preset_v loop_k loop_gain loop_tail_ua loop_vcm_v loop_error}]]
     set stage    [block_run integ $stage_figures]
     set output   [block_run integ_out $stage_figures]
     set slew     [block_run slew {slew_current triangle_pp slew_slope}]

@@ -150,6 +150,22 @@ proc params::detector {figures} {
 }
 
 # ----------------------------------------------------------------------------
+#  Loop
+# ----------------------------------------------------------------------------
+# The run applies 2 mV at the integrator input. An error far from that, or
+# a rate of the wrong sign, means the op-amp was not in regulation and the
+# rate is not the integrator's.
+proc params::loop {figures} {
+    dict with figures {}
+    if {abs($loop_error) < 0.5e-3 || abs($loop_error) > 4e-3} {
+        error "loop: integrator input error $loop_error V, not near the 2 mV applied"
+    }
+    if {$loop_k <= 0} { error "loop: integrator rate $loop_k has the wrong sign" }
+    if {$loop_gain <= 0} { error "loop: trim gain $loop_gain has the wrong sign" }
+    return $figures
+}
+
+# ----------------------------------------------------------------------------
 #  Parameter file
 # ----------------------------------------------------------------------------
 proc params::write_svh {path corner vdd values} {

@@ -382,6 +382,12 @@ expect_close model.stage_tail_scaled [list gm [dict get $scaled gm] [expr {120e-
 dict set known h10_im [expr {-[dict get $known h10_im]}]
 expect_error model.stage_swapped_phase {params::stage $known 0.06 1.0} {no lossy integrator}
 
+# Loop run: a rate of the wrong sign or an error far from the 2 mV applied
+set loop_good [dict create loop_preset_v 0.89 loop_k 3e7 loop_gain 2.0 loop_tail_ua 2.3 loop_vcm_v 1.17 loop_error 1.3e-3]
+report model.loop_good [expr {![catch {params::loop $loop_good}]}] "refused a good loop run"
+expect_error model.loop_wrong_sign {params::loop [dict replace $loop_good loop_k -1.2e8]} {wrong sign}
+expect_error model.loop_not_regulating {params::loop [dict replace $loop_good loop_error 5.6e-3]} {not near the 2 mV}
+
 # Stage 1: 27 uA into 7 pF with a 200 kOhm leak
 set pp [params::triangle_pp 27e-6 7e-12 100e-9 200e3]
 set slew [params::slew [dict create slew_current 27e-6 slew_slope [expr {27e-6/7e-12}] triangle_pp $pp]]

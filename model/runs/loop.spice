@@ -4,7 +4,9 @@
 * The detector runs on a 180 mVpp tone and sets vref, but the integrator's
 * input is vref plus 2 mV through the follower's impedance. The detector's
 * vsig takes microseconds to come down after enable, and read directly it
-* drove the integrator to its rail within this run. After hold falls the
+* drove the integrator to its rail within this run. hold falls at 2 us
+* because at ss_cold vref is still settling at 1.2 us and the op-amp is not
+* yet in regulation. After hold falls the
 * control falls from the preset and the stage-2 tail follows it.
 
 vdd      vdd     0 {vdd}
@@ -16,8 +18,8 @@ ven      ensrc   0 pwl(0 0 0.1u 0 0.11u {vdd})
 rven     ensrc   en 1k
 vpre     presrc  0 pwl(0 0 0.2u 0 0.201u {vdd} 0.6u {vdd} 0.601u 0)
 vpreb    prebsrc 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 0.6u 0 0.601u {vdd})
-vhold    holdsrc 0 pwl(0 {vdd} 1.2u {vdd} 1.201u 0)
-vholdb   holdbsrc 0 pwl(0 0 1.2u 0 1.201u {vdd})
+vhold    holdsrc 0 pwl(0 {vdd} 2.0u {vdd} 2.001u 0)
+vholdb   holdbsrc 0 pwl(0 0 2.0u 0 2.001u {vdd})
 rpre     presrc  pre   1k
 rpreb    prebsrc preb  1k
 rhold    holdsrc hold  1k
@@ -54,28 +56,28 @@ xd7      it7 it7 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.1
 
 .control
 set num_threads=1
-tran 0.2n 1.7u 0 0.2n
+tran 0.2n 2.5u 0 0.2n
 
 * Preset over the last cycle before hold falls
-meas tran loop_preset_v avg v(xloop.out) from=1.1u to=1.2u
-meas tran tail_preset   avg i(vit2) from=1.1u to=1.2u
+meas tran loop_preset_v avg v(xloop.out) from=1.9u to=2.0u
+meas tran tail_preset   avg i(vit2) from=1.9u to=2.0u
 
-* Climb from 1.3 to 1.7 us, both ends averaged over a cycle. The error is
+* Climb from 2.1 to 2.5 us, both ends averaged over a cycle. The error is
 * the integrator's own input, vsig against the summing node, and the
 * summing node's own drift is taken off the output's.
-meas tran out_a  avg v(xloop.out) from=1.3u to=1.4u
-meas tran out_b  avg v(xloop.out) from=1.6u to=1.7u
-meas tran sum_a  avg v(xloop.sum) from=1.3u to=1.4u
-meas tran sum_b  avg v(xloop.sum) from=1.6u to=1.7u
-meas tran tail_a avg i(vit2) from=1.3u to=1.4u
-meas tran tail_b avg i(vit2) from=1.6u to=1.7u
+meas tran out_a  avg v(xloop.out) from=2.1u to=2.2u
+meas tran out_b  avg v(xloop.out) from=2.4u to=2.5u
+meas tran sum_a  avg v(xloop.sum) from=2.1u to=2.2u
+meas tran sum_b  avg v(xloop.sum) from=2.4u to=2.5u
+meas tran tail_a avg i(vit2) from=2.1u to=2.2u
+meas tran tail_b avg i(vit2) from=2.4u to=2.5u
 let err = v(vsig) - v(xloop.sum)
-meas tran loop_error avg err from=1.3u to=1.7u
+meas tran loop_error avg err from=2.1u to=2.5u
 let loop_rate  = ((out_b - out_a) - (sum_b - sum_a))/0.3u
 let loop_k     = -loop_rate/loop_error
 let loop_gain  = ((tail_b - tail_a)/tail_preset)/(out_b - out_a)
 let loop_tail_ua = abs(tail_preset)/1u
-meas tran vcm_v avg v(vcm) from=1.1u to=1.2u
+meas tran vcm_v avg v(vcm) from=1.9u to=2.0u
 let loop_vcm_v = vcm_v
 print loop_preset_v loop_k loop_gain loop_tail_ua loop_error loop_vcm_v
 .endc
