@@ -514,3 +514,31 @@ drives the integrator from vref plus 2 mV through 20 kOhm and takes the
 summing node's drift off the output's. The model then gave 205.6 mVpp and
 an HD3 of -58.7 dBc at tt (model only, against -56.2 dBc from the
 transistors).
+
+41. Model loop rate of the wrong sign at ss_cold
+================================================
+
+At ss_cold the loop block run with hold falling at 1.2 us gave an
+integrator rate of the wrong sign and an input error of 5.6 mV against the
+2 mV applied, so the model's control ran to vss and its tone ended at
+67 mVpp against 193 mVpp from the transistors (model bench on commit
+97ad46b). vref was still settling when hold fell, and the op-amp was not
+yet holding the summing node. hold now falls at 2 us, which gave a rate of
+3.0e7 per second and a trim gain of 2.9 per volt at ss_cold, and the
+reduction refuses a rate of the wrong sign or an error far from 2 mV.
+
+42. Model third harmonic cancels at ff_hot
+==========================================
+
+On commit ed8e951 the model bench met model_hd3 at tt (model -58.5 dBc,
+transistors -56.2 dBc, 2.26 dB) and at ss_cold (-57.5 against -55.1 dBc,
+2.38 dB), and missed it at ff_hot by 33.7 dB (-87.5 against -53.8 dBc).
+The amplitudes agreed within 7 % at all three corners. A compressive cubic
+term puts its third harmonic in antiphase with that of the triangle, and at
+ff_hot the model's stage cubic terms (k3 of 1.28 and 3.69 per square volt)
+nearly cancel the filtered triangle. The transistor chain shows no such
+cancellation, so the phase of one of the two parts is wrong in the model.
+Two causes are open. The stage run cannot tell the coupling corner from the
+stage pole through the loaded gain, and the model's triangle has ideal
+corners. The 20 MHz ripple of the tails, which the model leaves out, also
+adds to the transistors' third harmonic. The row stays pending.
