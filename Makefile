@@ -4,7 +4,7 @@
 
 SIGNOFF_CONFIG := signoff/liftone.toml
 
-.PHONY: all test signoff chain mismatch crossings clean layout layout-pictures
+.PHONY: all test signoff chain mismatch crossings dr8 clean layout layout-pictures
 
 all: rtl layout
 
@@ -76,6 +76,33 @@ build/crossings/%.log: all
 	@mkdir -p build/crossings
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $* --samples 0 \
 	    -j 2 --out build/crossings/$* > $@.part 2>&1 || true
+	mv $@.part $@
+
+# Chain with the input clock stopped after tone_valid and with ibias open,
+# one signoff sim per variant and corner, summarised in doc/dr8.rst.
+# bench/dr8.tcl fails on a run that did not finish or printed an unreadable
+# figure, and records a missed limit in the document.
+DR8_CONFIG   := bench/dr8.toml
+DR8_CORNERS  := tt
+DR8_VARIANTS := clock_stop no_bias
+DR8_NETLIST  := schematic with integ and integ_out extracted
+DR8_COMMIT    = $(shell git describe --always --dirty)
+
+dr8: $(foreach corner,$(DR8_CORNERS),$(DR8_VARIANTS:%=build/dr8/%_$(corner).log))
+	tclsh bench/dr8.tcl build/dr8 "make dr8" "$(DR8_COMMIT)" "$(DR8_NETLIST)" \
+	    doc/dr8.rst $(DR8_CORNERS)
+
+# signoff sim exits 1 when a row misses, which these runs record.
+build/dr8/clock_stop_%.log: all
+	@mkdir -p build/dr8
+	signoff sim $(DR8_CONFIG) chain_clock_stop --corner $* --samples 0 \
+	    --out build/dr8/clock_stop_$* > $@.part 2>&1 || true
+	mv $@.part $@
+
+build/dr8/no_bias_%.log: all
+	@mkdir -p build/dr8
+	signoff sim $(DR8_CONFIG) chain_no_bias --corner $* --samples 0 \
+	    --out build/dr8/no_bias_$* > $@.part 2>&1 || true
 	mv $@.part $@
 
 clean:

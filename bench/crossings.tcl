@@ -6,6 +6,8 @@
 #  LOG_DIR holds CORNER.log, the output of one signoff sim of the block
 #  benches at that corner. Rows keep the verdict that signoff printed.
 
+source [file join [file dirname [info script]] rst.tcl]
+
 # ----------------------------------------------------------------------------
 #  One corner's log
 # ----------------------------------------------------------------------------
@@ -44,19 +46,6 @@ proc read_corner {log_file corner} {
     list $figures $rows
 }
 
-proc table {lines header body} {
-    lappend lines ".. list-table::" "   :header-rows: 1" ""
-    foreach record [concat [list $header] $body] {
-        set first 1
-        foreach cell $record {
-            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
-            set first 0
-        }
-    }
-    lappend lines ""
-    return $lines
-}
-
 # ----------------------------------------------------------------------------
 #  Document
 # ----------------------------------------------------------------------------
@@ -69,7 +58,7 @@ proc main {log_dir run_name out_file corners} {
     lappend lines "========================="
     lappend lines ""
     lappend lines "Each crossing of the supply, temperature, process and passive ranges\
-        was run with the block benches and the chain bench in the run $run_name.\
+        was run with the benches whose figures are listed below, in the run $run_name.\
         The rows carry the verdict that signoff printed for that corner alone,\
         misses included, and name the netlist that was simulated. The figures\
         are every value that each bench printed."

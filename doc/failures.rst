@@ -488,3 +488,46 @@ summing node is now parked at vss while enb is high. The wake error became
 0.02, 0.15 and 0.81 % at tt, ss_cold and ff_hot, and the time to 5 % of
 final 2.3, 2.8 and 3.2 us. The startup bench then gave 2.1 and 3.5 us at
 tt, 1.9 and 2.9 us at ss_cold and 2.6 and 3.6 us at ff_hot.
+
+39. Window thresholds from a width ratio in moderate inversion
+==============================================================
+
+The first lock_window set each threshold with a 1.1 width ratio in its
+pfet pair, sized for n VT ln 1.1 (3.4 mV) in weak inversion. At 0.125 uA a
+side the pair sits near 1 V of Vsg and in moderate inversion, and the
+lock_window bench at tt gave thresholds of -5.5 and +5.5 mV, which let a
+tone 0.62 to 1.27 times its locked amplitude read as settled. A ramp of
+vsig at 0.8 mV/us also misplaced the thresholds by several millivolts,
+because the first stage slews its output with a few nanoamperes near the
+trip point, so the bench now finds them from a DC sweep. The ratios are now
+1.073 on the upper side and 1.06 on the lower side, which gave -3.5 and
++4.1 mV at tt.
+
+40. Window offset at 300 um2 pairs
+==================================
+
+With 300 um2 pair devices and 20 um2 loads the 20 mismatch samples of the
+lock_window bench at tt put the lower threshold anywhere from -5.5 to
+-1.6 mV (sigma 0.96 mV) and the upper one from 2.2 to 6.4 mV, against a
+locked loop whose own offset at vsig against vref can reach about 0.8 mV.
+The pair devices are now 500 um2 and the loads 40 um2 (l = 20 um, since the
+kit's nfet_01v8 has no bin at l = 40 um). The samples then lie from -5.0 to
+-2.1 mV and from 2.6 to 5.8 mV (sigma 0.73 and 0.83 mV).
+
+41. Window closed in the chain
+==============================
+
+In the first chain run with lock_window in the macro (chain bench at tt,
+schematic with integ and integ_out extracted) the tone settled at
+202.9 mVpp with 1.193 mW, and the loop held vsig within 0.05 mV of vref on
+average, yet tone_valid never rose. lock_window's lower comparator read
+the tone as too low and the upper one sat near its trip point. Both diode
+loads stood near 0.33 V against 0.58 V at the same operating point in the
+lock_window bench, and the lower comparator's output was still creeping
+upward 2.5 us after lock. The suspected cause is the detector's 20 MHz
+ripple, rectified by the diode loads. A res_high_po and MIM low-pass at
+270 kHz on vsig and vref, and then a second one on the bias copy's gate
+with 2 pF on the tail gate pb, left the chain result unchanged, so the
+cause is not established. lock_window is kept as a block with its own
+bench, and lock_ok is tied to en in the macro until the window reads a
+settled chain as settled. signoff/pending lists it.

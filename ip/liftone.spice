@@ -11,6 +11,7 @@
 .include ip/ref_ladder.spice
 .include ip/rms_det.spice
 .include ip/loop_amp.spice
+.include ip/clk_watch.spice
 
 .subckt liftone vdd vss sq_in ibias en outp outn tone_valid
 
@@ -20,7 +21,10 @@
 xbuf    vdd vss sq_in en sqp sqn clk phi1 phi2                           sq_buf
 xbias   vdd vss ibias en enb phi1 phi2 vsc it1 it2 it3 it4 it5 it6 it7
 +       itrim isum vcm ibdet ibloop                                      bias_gen
-xseq    vdd vss clk en en en pre_d hold_d valid_d                        liftone_seq
+xwatch  vdd vss clk en clk_ok                                           clk_watch
+* lock_ok is tied to en until lock_window reads the settled chain as
+* settled (doc/failures.rst, entry 41).
+xseq    vdd vss clk en clk_ok en pre_d hold_d valid_d                    liftone_seq
 
 * Kit inverters buffer the sequencer outputs onto the switch gates.
 xipre1  pre_d   vss vss vdd vdd preb       sky130_fd_sc_hd__inv_2
@@ -55,5 +59,6 @@ Cw_pre   pre   vss 30f
 Cw_preb  preb  vss 30f
 Cw_hold  hold  vss 10f
 Cw_holdb holdb vss 10f
+Cw_clk_ok  clk_ok  vss 5f
 
 .ends liftone

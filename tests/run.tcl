@@ -283,6 +283,35 @@ foreach {case says} {
 expect_summary crossings.missing_corner crossings.tcl \
     [list [file join $cases crossings good] test [file join $work crossings.missing_corner.rst] hot warm] {} {{no log}}
 
+# Stopped clock and open bias at two corners. The cold corner holds the
+# larger amplitude error (3.4 against 1.2 %), fall time (0.48 against 0.31
+# us) and no-bias level (0.03 V, printed as a range), so a pick of the first
+# or last corner fails in one of the two orders.
+foreach {case order} {forward {hot cold} reverse {cold hot}} {
+    expect_summary dr8.$case dr8.tcl \
+        [list [file join $cases dr8 good] test abc1234 schematic [file join $work dr8.$case.rst] {*}$order] {
+        dr8_runs                  4
+        dr8_missed                0
+        dr8_worst_again_error_pct 3.4
+        dr8_worst_valid_fall_us   0.48
+        dr8_worst_nobias_valid_v  0.03
+    } {}
+}
+expect_summary dr8.missed dr8.tcl \
+    [list [file join $cases dr8 missed] test abc1234 schematic [file join $work dr8.missed.rst] hot] {
+    dr8_runs   2
+    dr8_missed 1
+} {}
+foreach {case says} {
+    truncated {the run did not finish}
+    garbled   {printed as 'nan'}
+} {
+    expect_summary dr8.$case dr8.tcl \
+        [list [file join $cases dr8 $case] test abc1234 schematic [file join $work dr8.$case.rst] hot] {} [list $says]
+}
+expect_summary dr8.missing_corner dr8.tcl \
+    [list [file join $cases dr8 good] test abc1234 schematic [file join $work dr8.missing_corner.rst] hot warm] {} {{no log}}
+
 # ----------------------------------------------------------------------------
 #  Sequencer testbench, on the RTL and on the kit-cell netlist
 # ----------------------------------------------------------------------------

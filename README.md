@@ -46,6 +46,8 @@ ip/, and the sequencer is SystemVerilog in rtl/.
 | loop_amp | telescopic op-amp with pfet inputs in an active RC integrator, source follower, trim steering pair, replica preset, hold, one-shot assists upward and downward |
 | bias_gen | switched-capacitor constant-gm master, trim sum, stage 1's switched current, 10 uA input mirror, vcm replica, enable gating |
 | bootsw | bootstrapped nfet switch for nodes between 0.8 V and 1.3 V (drawn inside integ and integ_out) |
+| clk_watch | missing-edge detector, two res_high_po and MIM ramps that clear the sequencer when the clock stops for about three periods |
+| lock_window | window comparator on vsig against vref that reads "not settled" far from lock or with no bias (not yet in the macro, lock_ok is tied to en) |
 | liftone_seq | wake-up sequencer: precharge, hold and tone_valid, counted in input cycles |
 
 ## 2. Results
