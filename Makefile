@@ -65,7 +65,7 @@ mismatch: all
 CROSSINGS_CONFIG  := bench/crossings.toml
 CROSSINGS         := $(shell awk '/^\[\[/ {corner = ($$1 == "[[corner]]")} \
                          corner && $$1 == "name" {gsub(/"/, "", $$3); print $$3}' $(CROSSINGS_CONFIG))
-CROSSINGS_BENCHES := stage cmfb master loop startup chain
+CROSSINGS_BENCHES := stage cmfb master loop startup clk_watch lock_window chain
 
 crossings: $(CROSSINGS:%=build/crossings/%.log)
 	tclsh bench/crossings.tcl build/crossings "make crossings" doc/crossings.rst $(CROSSINGS)

@@ -106,6 +106,24 @@ and integ_out extracted, ahead of the master
 filter and start-up changes) gives 192.4 to 213.2 mVpp, sigma 2.35 %, with
 no sample outside its limits and HD2 at worst -61.2 dBc.
 
+With clk_watch in the macro (commit 5e81d85, `signoff sim
+signoff/liftone.toml chain --corner tt --samples 0`, schematic with integ
+and integ_out extracted) the chain at tt gives 202.96 mVpp, HD3 of
+-57.9 dBc, tone_valid at 4.40 us with 0.07 % amplitude error and 1.192 mW,
+and every row it had before is met. clk_watch times out after 2.4 to 3.7
+input periods over tt, ss_cold and ff_hot and 2.4 to 2.9 periods at the
+five crossings (doc/crossings_dr8.rst), draws 0.87 to 1.10 uA with the
+clock running, and raises clk_ok within 2.4 ns of en. lock_window's
+thresholds lie at -2.9 to -3.9 mV and +3.4 to +4.6 mV of vsig against vref
+over the same three corners, which at a 9 mV detector full scale is 0.75
+to 0.83 and 1.17 to 1.23 times the locked amplitude; its 20 mismatch
+samples at tt lie from -5.0 to -2.1 mV and from 2.6 to 5.8 mV, and it
+reads "not settled" with no bias at every corner (lock_window bench,
+schematic). In the macro it does not yet read a settled chain as settled,
+so lock_ok is tied to en (doc/failures.rst entry 41, signoff/pending). The
+chain at ss_cold and ff_hot and the power-down bench were not run with
+clk_watch in.
+
 The drawn integrators pass their own configurations (`signoff run
 signoff/integ.toml` and `signoff/integ_out.toml`, SIGNOFF PASS each):
 integ's 2 MHz over 10 MHz gain is at most 1.23 and integ_out's gain at
@@ -127,10 +145,12 @@ make test
 
 `make` builds the sequencer's Icarus image, its kit-cell netlist and the
 GDS of the drawn cells (build/layout), and `make signoff` runs the whole
-sign-off of the macro. Three more targets run sweeps outside CI and record
+sign-off of the macro. Four more targets run sweeps outside CI and record
 them in doc/: `make mismatch` (60 chain samples at tt by default, doc/mismatch.rst),
 `make crossings` (the block benches and the chain at the five crossings of
-bench/crossings.toml, doc/crossings.rst) and `make layout-pictures`. The
+bench/crossings.toml, doc/crossings.rst), `make dr8` (the chain with the
+input clock stopped for 3 us after tone_valid and with ibias open,
+bench/dr8.toml, doc/dr8.rst) and `make layout-pictures`. The
 design benches preset (the chain with the loop held at the middle of its
 trim) and loop_plant (the loop on an ideal plant) run from the same file,
 for example `signoff sim bench/crossings.toml preset --corner tt`.
