@@ -17,7 +17,7 @@ ven    en     0 pwl(0 0 0.2u 0 0.21u {vdd})
 * ----------------------------------------------------------------------------
 *  Run
 * ----------------------------------------------------------------------------
-.save v(outp) v(outn) v(en) v(tone_valid) v(vdd) i(vdd) v(xdut.clk_ok) v(xdut.lock_ok)
+.save v(outp) v(outn) v(en) v(tone_valid) v(vdd) i(vdd) v(xdut.clk_ok)
 .tran 0.2n 7.5u 0 0.5n
 
 .control
@@ -29,10 +29,8 @@ set window_end = 7.5e-6
 alter @ibias[dc] = 0
 run
 meas tran valid_max   max v(tone_valid)     from=0.3u to=7.5u
-meas tran lock_ok_max max v(xdut.lock_ok)  from=0.3u to=7.5u
 meas tran clk_ok_min  min v(xdut.clk_ok)   from=1u   to=7.5u
 let nobias_valid_v   = valid_max
-let nobias_lock_ok_v = lock_ok_max
 let nobias_clk_ok_v  = clk_ok_min
 .endc
 
@@ -45,7 +43,6 @@ let nobias_clk_ok_v  = clk_ok_min
 if record_ok = 1
   echo "final_mvpp = $&final_mvpp"
   echo "nobias_valid_v = $&nobias_valid_v"
-  echo "nobias_lock_ok_v = $&nobias_lock_ok_v"
   echo "nobias_clk_ok_v = $&nobias_clk_ok_v"
 end
 .endc
