@@ -30,8 +30,10 @@ alter @ibias[dc] = 0
 run
 meas tran valid_max   max v(tone_valid)     from=0.3u to=7.5u
 meas tran clk_ok_min  min v(xdut.clk_ok)   from=1u   to=7.5u
-let nobias_valid_v   = valid_max
-let nobias_clk_ok_v  = clk_ok_min
+* envelope.spice linearizes into a new plot, so the two levels are kept
+* as strings.
+set nobias_valid  = "$&valid_max"
+set nobias_clk_ok = "$&clk_ok_min"
 .endc
 
 * measure.spice is left out, since its wake figures need a rising
@@ -42,8 +44,8 @@ let nobias_clk_ok_v  = clk_ok_min
 .control
 if record_ok = 1
   echo "final_mvpp = $&final_mvpp"
-  echo "nobias_valid_v = $&nobias_valid_v"
-  echo "nobias_clk_ok_v = $&nobias_clk_ok_v"
+  echo "nobias_valid_v = $nobias_valid"
+  echo "nobias_clk_ok_v = $nobias_clk_ok"
 end
 .endc
 .end

@@ -152,7 +152,8 @@ proc main {log_dir command commit netlist out_file corners} {
     lappend lines $rule $title $rule
     lappend lines ""
     lappend lines "tone_valid is cleared by clk_watch when the input clock stops and is\
-        gated by lock_window on the detector outputs. Two variants of the chain\
+        meant to be gated by lock_window on the detector outputs, which is not yet in\
+        the macro (lock_ok is tied to en). Two variants of the chain\
         bench test both paths. In the first, sq_in is held low from 4.9 to 7.9 us,\
         after tone_valid has risen, and then runs again. tone_valid must fall\
         within $limit(valid_fall_us) us, stay under $limit(stopped_valid_v) V while\

@@ -1,0 +1,637 @@
+.. ===========================================================================
+..  datasheet.rst      liftone 10 MHz sine-tone macro, datasheet
+.. ===========================================================================
+
+===========================================
+liftone, 10 MHz sine-tone macro for SKY130
+===========================================
+
+1. Design
+=========
+
+liftone makes a 10 MHz differential sine tone of 200 mVpp from a
+rail-to-rail square wave of the same frequency. It serves the built-in
+self-test of a receiver front end and its monitor ADC, so it is powered only
+in test windows and wakes in under 5 us. The macro is built on SKY130
+(sky130A) at 1.8 V from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po,
+with a sequencer in sky130_fd_sc_hd cells.
+
+The tone is made by successive integration, after "Sinusoidal Signal
+Generation through Successive Integration" (Section III). The first Gm-C
+stage is driven beyond its slew rate and turns the square wave into a
+60 mVpp triangle. Five unity-gain lossy integrators follow, each AC-coupled
+from the one before and working above its own 3 dB frequency, so each lowers
+the third harmonic by about 7 dB relative to the fundamental. The output
+stage is a scaled pair with PMOS current-source loads and a gain of 3.3 into
+the receiver load. Seven stages keep the filtered triangle's HD3 near
+-60 dBc, below the pairs' own cubic distortion.
+
+Every stage's tail comes from one master current whose gm tracks the input
+frequency times a MIM capacitance (a switched-capacitor constant-gm core), so
+each stage's gain at the tone rests on a capacitor ratio. An amplitude loop
+trims the master over 0.7 to 1.4 of its value. It compares the RMS of the
+output, taken by two source-coupled pairs, with a res_high_po ladder
+reference, through a telescopic op-amp with pfet inputs and a source-follower
+output.
+
+1.1 Wake-up
+-----------
+
+With en low every bias is off, the ladder is open, the sequencer is held in
+reset and the outputs are pulled to vss. When en rises, the master starts
+from its preset gate, the precharge switches hold every coupling node at its
+bias and the loop's control node is preset to the middle of its trim. The
+sequencer counts input cycles. pre falls after 8 cycles and releases the
+coupling nodes, and hold falls 8 cycles later, once the release transient
+has left the chain, so that the loop does not wind up during build-up. Two
+one-shot assists, armed while hold is high, pull the loop toward lock from
+either rail and are idle near lock. tone_valid rises 42 cycles after the
+synchronised enable.
+
+tone_valid also needs two analog conditions. A missing-edge detector clears
+the sequencer as en low does when sq_in stops for about three periods, and a
+window comparator on the detector's outputs keeps tone_valid low while the
+amplitude is far from lock or the bias is missing.
+
+1.2 Blocks
+----------
+
+Each block is a SPICE subcircuit in ip/ and the sequencer is SystemVerilog
+in rtl/. The blocks are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 70
+
+   * - Block
+     - Function
+   * - sq_buf
+     - input gate with en, drive for stage 1, clock for the sequencer and
+       non-overlapping phases for the master
+   * - integ_slew
+     - stage 1, an OTA driven past its slew rate into C1
+   * - integ
+     - stages 2 to 6, lossy integrators with coupling networks and
+       precharge switches (drawn)
+   * - integ_out
+     - stage 7, scaled output OTA with a gain of 3.3 into the receiver
+       load (drawn)
+   * - rms_det
+     - two source-coupled pairs, the tone against a DC reference
+   * - ref_ladder
+     - res_high_po string for the reference and stage 1's voltage
+   * - loop_amp
+     - telescopic op-amp in an active RC integrator, source follower,
+       trim, preset, hold and the one-shot assists
+   * - bias_gen
+     - switched-capacitor constant-gm master, trim sum, stage 1's current,
+       vcm replica and enable gating
+   * - bootsw
+     - bootstrapped nfet switch for nodes between 0.8 and 1.3 V
+   * - clk_watch
+     - missing-edge detector that clears the sequencer when the clock stops
+   * - lock_window
+     - window comparator on vsig against vref (built, not yet in the macro)
+   * - liftone_seq
+     - wake-up sequencer, precharge, hold and tone_valid counted in input
+       cycles
+
+2. Pins
+=======
+
+The macro's pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 60
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - sq_in
+     - input
+     - 10 MHz square wave, 0 to vdd, 10 ns edges, through a source impedance
+       (1 kOhm in the benches)
+   * - ibias
+     - input
+     - 10 uA into the pin
+   * - en
+     - input
+     - high enables, asynchronous
+   * - outp, outn
+     - output
+     - differential tone into 10 kOhm differential with 1 pF on each side,
+       common mode at vcm (about 1 V)
+   * - tone_valid
+     - output
+     - high once the tone is within 5 % of its final amplitude
+
+3. Operating conditions
+=======================
+
+Every figure of section 4 holds over the conditions below, at the corners
+that the results table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 40
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply
+     - 1.71 to 1.89 V
+     - 1.80 V at tt
+   * - Temperature
+     - -40 to 85 C
+     - 27 C at tt
+   * - Process
+     - ss, tt, ff
+     - with res_high_po at +-12.5 % and cap_mim_m3_1 at -11 to +12 %
+   * - Input frequency
+     - 10 MHz
+     - the master tracks the input, so gain holds near 10 MHz
+   * - Bias current
+     - 10 uA
+     -
+
+The sign-off corners are tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C,
+resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and
+capacitors low). The five crossings of doc/crossings.rst add ss at 1.71 V
+and -40 C with typical passives, ff at 1.71 V and 85 C, ff at 1.89 V and
+-40 C, and tt with the passives skewed both ways.
+
+4. Results
+==========
+
+The figures below come from the sign-off run of commit a0bca9f on a clean
+clone (`.ci/run`, which runs `signoff run signoff/liftone.toml`, 52 minutes
+on 8 cores, verdict SIGNOFF OPEN with 37 of 38 spec items passed). Every
+block is a schematic with junction areas and estimated wire loads, except
+integ, integ_out and the bootsw inside them, which are extracted from their
+layout with capacitance only; signoff's verdict lines call these runs
+"schematic". A row is judged at tt, ss_cold and ff_hot unless its corner
+column names one. The results are listed in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 10 16 18
+
+   * - Figure
+     - Limit
+     - Worst
+     - Corner
+     - Range
+     - Source
+   * - Amplitude (mVpp)
+     - 170 to 230
+     - 210.2
+     - ff_hot
+     - 196.0 to 210.2
+     - chain, schematic and extracted core
+   * - HD3 (dBc)
+     - -40
+     - -56.3
+     - ss_cold
+     - -64.6 to -56.3
+     - chain, schematic and extracted core
+   * - HD3 at tt, stretch (dBc)
+     - -48
+     - -57.9
+     - tt
+     -
+     - chain, schematic and extracted core
+   * - HD2, worst of 20 mismatch samples (dBc)
+     - -45
+     - -64.4
+     - tt
+     - -79.4 to -64.4
+     - chain, schematic and extracted core
+   * - Amplitude of 20 mismatch samples (mVpp)
+     - 178.9 to 219
+     - 189.6
+     - tt
+     - 189.6 to 207.7
+     - chain, schematic and extracted core
+   * - Enable to tone_valid (us)
+     - 5
+     - 4.40
+     - ss_cold
+     - 4.40 to 4.40
+     - chain, schematic and extracted core
+   * - Amplitude error at tone_valid (%)
+     - 5
+     - 0.85
+     - ff_hot
+     - 0.04 to 0.85
+     - chain, schematic and extracted core
+   * - Enable to 5 % of final, stretch (us)
+     - 2
+     - 3.30, missed
+     - ff_hot
+     - 2.50 to 3.30
+     - chain, schematic and extracted core
+   * - Supply power (mW)
+     - 1.2
+     - 1.192
+     - tt
+     -
+     - chain, schematic and extracted core
+   * - Power-down current (uA)
+     - 1
+     - 0.517
+     - ff_hot
+     -
+     - powerdown, schematic and extracted core
+   * - Model HD3 against transistors (dB)
+     - 3
+     - not measured
+     -
+     -
+     - model bench, see section 7
+   * - Tail Vds at ss_cold (V)
+     - 0.2 min
+     - 0.203
+     - ss_cold
+     -
+     - chain, schematic and extracted core
+   * - CMFB phase margin, worst OTA (deg)
+     - 60 min
+     - 66.3
+     - ff_hot
+     - 66.3 to 95.1
+     - cmfb, schematic and extracted core
+   * - Loop overshoot after a reference step (%)
+     - 10
+     - 0.39
+     - tt
+     - 0.22 to 0.39
+     - loop, schematic and extracted core
+   * - Loop from either rail to 5 % of final (us)
+     - 5
+     - 3.59
+     - ff_hot
+     - 1.89 to 3.59
+     - startup, schematic and extracted core
+   * - Linear stage, 2 MHz over 10 MHz gain
+     - 1.3
+     - 1.225
+     - ss_cold
+     - 0.840 to 1.225
+     - stage, extracted
+   * - Precharge switch on-resistance (kOhm)
+     - 5
+     - 1.15
+     - ss_cold
+     - 1.04 to 1.15
+     - stage, extracted
+   * - Master ripple at 10 and 20 MHz (%)
+     - 0.8, 1.8
+     - 0.039, 0.180
+     -
+     -
+     - master, schematic
+   * - Master within 1 % of final (us)
+     - 1.0
+     - 0.8
+     - ss_cold
+     - 0.3 to 0.8
+     - master, schematic
+   * - Master tail at mid-trim (uA)
+     - 20 to 45
+     - 24.9
+     - ss_cold
+     - 24.9 to 37.1
+     - master, schematic
+   * - Op-amp input and tail headroom (V)
+     - 0.1 min
+     - 0.203, 0.176
+     - ss_cold
+     -
+     - opamp, schematic
+   * - Loop net offset, sigma of 20 samples (mV)
+     - 0.6
+     - 0.289
+     - tt
+     -
+     - offset, schematic
+   * - clk_watch time-out (input periods)
+     - 2 to 5
+     - 2.40
+     - ff_hot
+     - 2.40 to 3.66
+     - clk_watch, schematic
+   * - lock_window thresholds, vsig against vref (mV)
+     - -4.6 to -2, 2 to 6.2
+     - -3.88, 3.38
+     -
+     - -3.88 to -2.88, 3.38 to 4.63
+     - lock_window, schematic
+   * - Sequencer testbench failures, unknown outputs
+     - 0, 0
+     - 0, 0
+     - tt
+     -
+     - logic bench, model and RTL and kit cells
+   * - Routed sequencer violations, setup and hold slack (ns)
+     - 0, 0 min, 0 min
+     - 0, 77.28, 0.198
+     - slow, fast
+     -
+     - flow, routed kit cells
+
+The 60-sample mismatch run (`make mismatch` on commit e8005f6,
+doc/mismatch.rst, schematic and extracted core, ahead of the master filter
+and start-up changes) gives 192.4 to 213.2 mVpp with a sigma of 2.35 % and
+HD2 at worst -61.2 dBc, with no sample outside its limits. The amplitude
+over the corners and the 20 mismatch samples of the sign-off run is plotted
+below (doc/amplitude.png, made by `make plots` from that run).
+
+.. image:: amplitude.png
+
+At the five crossings (`make crossings` on commit cb53871,
+doc/crossings.rst, schematic and extracted core) the amplitude stays
+within 191.8 to 208.0 mVpp and the error at tone_valid within 2.5 %. Two
+figures miss there and stand in signoff/pending. The stage tails keep only
+0.168 V with resistors low and capacitors high, and the supply power
+reaches 1.48 mW at that crossing, because the master's current follows f
+times the MIM capacitance.
+
+5. Wake-up
+==========
+
+The sequence in input cycles after the synchronised enable is listed in the
+table, as the sequencer's testbench checks it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Event
+     - Input cycle
+   * - pre rises
+     - 3
+   * - pre falls, coupling nodes released
+     - 11
+   * - hold falls, loop released
+     - 19
+   * - tone_valid rises
+     - 44
+
+The envelope of the tone from enable at the three sign-off corners is
+plotted below, one point for each input cycle (doc/wakeup.png, made by
+`make plots` from the chain runs of the sign-off run of commit a0bca9f,
+schematic and extracted core). The step near 1.4 us is the release of the
+coupling nodes, which the loop does not see because hold is still high.
+
+.. image:: wakeup.png
+
+A stopped input clock clears the sequencer. In the chain with the clock
+stopped for 3 us after tone_valid (`make dr8` at tt, doc/dr8.rst,
+schematic and extracted core), tone_valid falls 0.26 us after the last edge,
+stays low while the clock is stopped, and rises again 4.41 us after the
+clock returns, with the amplitude 0.03 % from final. With ibias open the
+macro still raises tone_valid, because lock_window is not yet in the macro
+(section 12).
+
+6. Power and power-down
+=======================
+
+The macro draws 1.192 mW from its supply at tt with the tone running, and
+0.517 uA at ff_hot with en low, bias pin excluded and the sequencer's kit
+cells included (sign-off run of commit a0bca9f). With en low every bias is
+off, the ladder is open and the sequencer is held in reset. clk_watch draws
+0.87 to 1.10 uA with the clock running and 3 to 28 nA with en low
+(clk_watch bench, schematic).
+
+7. Model
+========
+
+The real-number model (model/) is SystemVerilog that reads like the
+circuit's equations. Stage 1 slews a current into C1, each linear stage is a
+lossy integrator with its coupling high-pass, its own pole and the cubic
+term of its pair, the output stage drives the receiver load, and the
+detector, the loop with its preset, trim range and clamp, the missing-edge
+detector, the lock window and the sequencer's own RTL follow. Its
+parameters come from short block runs at the same corner (model/runs/),
+reduced by model/params.tcl into the run folder, and nothing is typed in.
+The model bench compares the model's HD3 with that of a 3.5 us transistor
+chain run from the preset, with hold released at 2 us.
+
+The agreement at each corner is listed below (`signoff sim
+signoff/liftone.toml model --corner C --samples 0` on commit a0bca9f with
+clk_watch added to the bench's cells, model against schematic and extracted
+core). The sign-off run of a0bca9f measured no value, because clk_watch was
+missing from the bench's cell list there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22
+
+   * - Corner
+     - HD3 difference (dB)
+     - Limit (dB)
+   * - tt
+     - 1.76
+     - 3
+   * - ss_cold
+     - 2.67
+     - 3
+   * - ff_hot
+     - 34.2, missed
+     - 3
+
+At ff_hot the model's stage cubic terms nearly cancel the filtered
+triangle's third harmonic, and the transistor record is still rising in
+amplitude when it ends, which lifts its HD3 bin (doc/failures.rst entry 42).
+The row stands in signoff/pending with its best figure.
+
+The spectrum of the model at tt over 1,000 tone periods (`make spectrum`,
+doc/spectrum.rst, model) is listed below and plotted in doc/spectrum.png.
+The model's stages are exactly symmetric, so its even harmonics lie at the
+DFT's numerical floor, and HD2 is taken from the transistors' mismatch run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14
+
+   * - Figure
+     - Model
+   * - HD3 (dBc)
+     - -58.6
+   * - HD5 (dBc)
+     - -99.9
+   * - HD7 (dBc)
+     - -123.9
+   * - HD9 (dBc)
+     - -141.8
+   * - HD2, HD4, HD6, HD8 (dBc)
+     - -141.9 or lower
+   * - SFDR (dB)
+     - 58.6
+   * - THD (dBc)
+     - -58.6
+   * - Amplitude (mVpp)
+     - 205.8
+
+.. image:: spectrum.png
+
+8. Noise
+========
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the output noise is an estimate from .noise about the
+operating point of stages 2 to 7 (bench/noise.spice, `make noise`), with
+the tails fed from ideal sources at the master's mid-trim shares at tt and
+the master's own noise left out. The estimate is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16
+
+   * - Figure, tt, estimate
+     - Value
+   * - Output noise, 100 kHz to 100 MHz (uVrms)
+     - 1766
+   * - Signal to noise over that band (dB)
+     - 32.0
+   * - Output noise density at 10 MHz (nV/rtHz)
+     - 225
+
+These figures come from `signoff sim bench/crossings.toml noise --corner tt
+--samples 0` on commit 12e058c (schematic).
+
+The density peaks near 3 MHz, below the tone, where the coupling networks
+and the lossy integrators still have gain. A receiver that reads the tone
+in a band of 1 MHz around 10 MHz sees about 0.23 mVrms of noise, 50 dB
+below the tone.
+
+9. Layout
+=========
+
+The core that is drawn is integ (stages 2 to 6 share one cell) and
+integ_out, with their capacitors and the bootstrapped switches inside them.
+Each is one Magic Tcl script from the kit's device generators
+(layout/integ.tcl, layout/integ_out.tcl), with the input pairs, the load
+pairs and the MIM capacitors drawn as common-centroid pairs. Both pass
+Magic's DRC and netgen's LVS in their own configurations (signoff/integ.toml,
+signoff/integ_out.toml), and their extracted netlists, with capacitance
+only, replace the schematics in every chain run. The other blocks are
+simulated as schematics with junction areas and estimated wire loads. The
+two cells are shown below (doc/integ_layout.png, doc/integ_out_layout.png,
+made by `make layout-pictures`).
+
+.. image:: integ_layout.png
+   :width: 45 %
+
+.. image:: integ_out_layout.png
+   :width: 45 %
+
+The sign-off configurations of the drawn cells pass (SIGNOFF PASS each in
+the run of commit a0bca9f). integ covers 14,568 um2 and integ_out
+26,528 um2. The sequencer is routed by the kit's stock OpenROAD flow on
+sky130hd in a 60 by 60 um die (34 cells, 499 um2). The flow's own `make lvs`
+fails as installed, so the routed sequencer is not compared with its
+netlist by LVS.
+
+10. Changes to the published design
+===================================
+
+Three changes to the published design are required at 1.8 V and for a fast
+wake-up, and the master bias is added. The reasons follow.
+
+10.1 Supply of 1.8 V
+--------------------
+
+The published design runs at 1 V in a 130 nm process. In SKY130 the
+thresholds of nfet_01v8 and pfet_01v8 are near 0.5 and 0.9 V with body
+effect, and a stage needs an nfet pair over an nfet tail under pfet loads.
+At 1 V no such stack conducts, so the supply rises to the kit's 1.8 V
+core level. Even there Vgs of nfet_01v8 plus Vsg of pfet_01v8 is 2.01 V at
+ss and -40 C, so each stage regulates its output common mode with a CMFB
+amplifier instead of diode-like loads, and vcm follows an nfet replica
+instead of the supply, which keeps the tails in saturation at ss, 1.71 V
+and -40 C.
+
+10.2 Loop compensation in place of the large capacitor
+------------------------------------------------------
+
+The published loop settles on a 100 pF dominant-pole capacitor, which takes
+far longer than the 5 us that the specification allows from enable to
+tone_valid. Here the op-amp drives a small active RC integrator whose
+crossover stays at 150 kHz or more at the slowest corner, the control node
+is preset to the middle of the trim while pre is high, the loop is held
+until the chain carries the tone, and two one-shot assists move the control
+node from either rail toward lock. Near lock the assists are idle and the
+linear loop alone holds the amplitude, with an overshoot under 1 % after a
+reference step.
+
+10.3 Precharge switches
+-----------------------
+
+At enable the coupling nodes start from the power-down state and would
+charge through their 42 to 50 kOhm bias resistors while each stage's common
+mode moves too, which sends a step down the chain that the stages amplify
+below the tone. Transistor switches short each bias resistor while pre is
+high, so every node sits at its bias when pre falls. Between about 0.87 and 1.25 V neither an nfet_01v8 nor a pfet_01v8 switch
+conducts at ss, 1.71 V and -40 C, so every switch on those nodes is an nfet
+whose gate is bootstrapped by a MIM charged to vdd while it is off.
+
+10.4 Master bias
+----------------
+
+With every tail mirrored from the loop's control current alone, the
+amplitude goes as that current to the power 3.5 or more and the chain's
+gain at the tone moves with gm/C of seven stages, so a preset fixed at one
+corner landed the tone between a few percent and the whole of its final
+value. The tails therefore come from a constant-gm master whose resistor is
+a switched MIM capacitor clocked by the input, so gm tracks f times C and
+each stage's gain at the tone rests on a capacitor ratio. Two switched
+capacitors on alternate phases and a filter near 1.5 MHz keep the tail
+ripple under 0.2 %, and the loop only trims the master over 0.7 to 1.4.
+Stage 1's slew current has its own switched capacitor, with its voltage
+from the ladder, so the triangle rests on a capacitor ratio and the supply.
+
+11. Planted faults
+==================
+
+Four deliberate test bugs are applied to copies of the project by the
+sign-off run, and each is caught by a row that passes without it (sign-off
+run of commit a0bca9f, all four caught). They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 20
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - tests/faults/master_phase.patch
+     - both master switched capacitors on the same phases
+     - master_tail
+   * - tests/faults/master_resistor.patch
+     - master resistor drawn short, which moves the stage gm that the model
+       reads
+     - master_tail
+   * - tests/faults/seq_valid_clear.patch
+     - valid register without its asynchronous clear
+     - logic_reset
+   * - tests/faults/integ_pair_drain.patch
+     - one half of an input device of the drawn integ with its drain on the
+       wrong output
+     - LVS of integ
+
+12. Open items
+==============
+
+signoff/pending lists what is not met. The model's HD3 misses the
+transistors' by 34 dB at ff_hot. lock_window meets its own rows but does
+not read the settled chain as settled, so it is not in the macro, lock_ok
+is tied to en, and a tone with ibias open still raises tone_valid
+(doc/failures.rst entry 45). At the crossing with resistors low and
+capacitors high the stage tails keep 0.168 V and the supply power is
+1.48 mW. The stretch row for the amplitude within 5 % of final by 2 us is
+missed at 3.30 us.

@@ -52,85 +52,29 @@ ip/, and the sequencer is SystemVerilog in rtl/.
 
 ## 2. Results
 
-The figures below come from the sign-off run of commit 589c47d on a clean clone
-(`.ci/run`, which runs `signoff run signoff/liftone.toml`, 61 minutes on 8
-cores shared with other runs, verdict SIGNOFF OPEN), unless the Run column names a recorded sweep.
-Every block is a schematic (transistors with junction areas and estimated
-wire loads) except integ, integ_out and the bootsw inside them, which are
-extracted from their layout (capacitance only). Each row is judged at tt
-(1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistors and capacitors)
-and ff_hot (ff, 1.89 V, 85 C, low resistors and capacitors) unless it names
-one corner.
+doc/datasheet.rst gives every figure with its limit, corner, run and
+netlist. The main figures below come from the sign-off run of commit
+a0bca9f on a clean clone (`.ci/run`, 52 minutes on 8 cores, verdict
+SIGNOFF OPEN, 37 of 38 spec items passed), with every block a schematic
+except integ and integ_out, which are extracted from their layout. The
+model's figures come from `signoff sim signoff/liftone.toml model` at each
+corner on the same commit, with clk_watch added to the bench's cells.
 
-| Figure | Limit | Worst | At | Range over the corners | Run | Source |
-|---|---|---|---|---|---|---|
-| Amplitude (mVpp) | 170 to 230 | 210.2 | ff_hot | 196.0 to 210.2 | sign-off, chain | schematic, extracted core |
-| HD3 (dBc) | -40 | -56.3 | ss_cold | -64.6 to -56.3 | sign-off, chain | schematic, extracted core |
-| HD3 at typical, stretch (dBc) | -48 | -57.9 | tt | | sign-off, chain | schematic, extracted core |
-| HD2, worst of 20 mismatch samples (dBc) | -45 | -65.3 | tt | -79.1 to -65.3 | sign-off, chain | schematic, extracted core |
-| Amplitude of 20 mismatch samples (mVpp) | 178.9 to 219 | 210.1 | tt | 194.2 to 210.1, sigma 2.35 % | sign-off, chain | schematic, extracted core |
-| Enable to tone_valid (us) | 5 | 4.30 | ss_cold | 4.30 to 4.30 | sign-off, chain | schematic, extracted core |
-| Amplitude error at tone_valid (%) | 5 | 0.81 | ff_hot | 0.02 to 0.81 | sign-off, chain | schematic, extracted core |
-| Enable to 5 % of final, stretch (us) | 2 | 3.20 | ff_hot | 2.30 to 3.20, missed | sign-off, chain | schematic, extracted core |
-| Supply power (mW) | 1.2 | 1.190 | tt | | sign-off, chain | schematic, extracted core |
-| Tail Vds at ss_cold (V) | 0.2 min | 0.203 | ss_cold | | sign-off, chain | schematic, extracted core |
-| CMFB phase margin, worst OTA (deg) | 60 min | 66.3 | ff_hot | 66.3 to 95.1 | sign-off, cmfb | schematic, extracted core |
-| Linear stage, 2 MHz gain over 10 MHz gain | 1.3 | 1.225 | ss_cold | 0.840 to 1.225 | sign-off, stage | extracted |
-| Precharge switch on-resistance (kOhm) | 5 | 1.15 | ss_cold | 1.04 to 1.15 | sign-off, stage | extracted |
-| Master ripple at 10 MHz (%) | 0.8 | 0.039 | ss_cold | | sign-off, master | schematic |
-| Master ripple at 20 MHz (%) | 1.8 | 0.18 | ff_hot | | sign-off, master | schematic |
-| Master within 1 % of final (us) | 1.0 | 0.8 | ss_cold | 0.3 to 0.8 | sign-off, master | schematic |
-| Master tail at the middle of the trim (uA) | 20 to 45 | 24.9 | ss_cold | 24.9 to 37.1 | sign-off, master | schematic |
-| Op-amp input and tail headroom at ss_cold (V) | 0.1 min | 0.176 | ss_cold | | sign-off, opamp | schematic |
-| Loop net offset, sigma of 20 samples (mV) | 0.6 | 0.289 | tt | | sign-off, offset | schematic |
-| Power-down current (uA) | 1 | 0.490 | ff_hot | | sign-off, powerdown | schematic, extracted core |
-| Loop overshoot after a reference step (%) | 10 | 0.27 | ss_cold | 0.08 to 0.27 | sign-off, loop | schematic, extracted core |
-| Loop from either rail to 5 % of final (us) | 5 | 3.59 | ff_hot | 1.89 to 3.59 | sign-off, startup | schematic, extracted core |
+| Figure | Limit | Worst | At | Source |
+|---|---|---|---|---|
+| Amplitude (mVpp) | 170 to 230 | 210.2 (196.0 to 210.2) | ff_hot | schematic, extracted core |
+| HD3 (dBc) | -40 | -56.3 | ss_cold | schematic, extracted core |
+| HD2, worst of 20 mismatch samples (dBc) | -45 | -64.4 | tt | schematic, extracted core |
+| Enable to tone_valid (us) | 5 | 4.40 | ss_cold | schematic, extracted core |
+| Amplitude error at tone_valid (%) | 5 | 0.85 | ff_hot | schematic, extracted core |
+| Enable to 5 % of final, stretch (us) | 2 | 3.30, missed | ff_hot | schematic, extracted core |
+| Supply power (mW) | 1.2 | 1.192 | tt | schematic, extracted core |
+| Power-down current (uA) | 1 | 0.517 | ff_hot | schematic, extracted core |
+| Model HD3 against transistors (dB) | 3 | 34.2, missed (1.76 at tt, 2.67 at ss_cold) | ff_hot | model, schematic, extracted core |
+| Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | tt | model, RTL, kit cells |
+| Routed sequencer violations, setup and hold slack (ns) | 0, 0 min | 0, 77.28, 0.198 | slow, fast | routed kit cells |
 
-The chain records to 7.5 us with a 0.5 ns step. Across the five crossings
-(`make crossings` on commit cb53871, doc/crossings.rst, schematic with integ
-and integ_out extracted, although signoff's verdict lines there say
-"schematic") the amplitude stays within 191.8 to 208.0 mVpp and the error
-at tone_valid within 2.5 %. There the stage tails keep only 0.168 V with
-resistors low and capacitors high, and the power reaches 1.48 mW. The same
-two figures were seen again at that crossing on the netlists of commit
-589c47d (chain bench, `signoff sim bench/crossings.toml chain`, schematic
-with integ and integ_out extracted). The startup bench on
-the netlists of commit 589c47d at the five crossings (`signoff sim
-bench/crossings.toml startup`, one run each, schematic with integ and
-integ_out extracted) gives 1.7 to 4.9 us from the rails, the longest
-from vdd at ff, 1.71 V, 85 C, and the master settles within 0.6 to 0.7 us
-there (master bench, schematic, doc/failures.rst entry 36). The 60-sample mismatch run
-(`make mismatch` on commit e8005f6, doc/mismatch.rst, schematic with integ
-and integ_out extracted, ahead of the master
-filter and start-up changes) gives 192.4 to 213.2 mVpp, sigma 2.35 %, with
-no sample outside its limits and HD2 at worst -61.2 dBc.
-
-With clk_watch in the macro (commit 5e81d85, `signoff sim
-signoff/liftone.toml chain --corner tt --samples 0`, schematic with integ
-and integ_out extracted) the chain at tt gives 202.96 mVpp, HD3 of
--57.9 dBc, tone_valid at 4.40 us with 0.07 % amplitude error and 1.192 mW,
-and every row it had before is met. clk_watch times out after 2.4 to 3.7
-input periods over tt, ss_cold and ff_hot and 2.4 to 2.9 periods at the
-five crossings (doc/crossings_dr8.rst), draws 0.87 to 1.10 uA with the
-clock running, and raises clk_ok within 2.4 ns of en. lock_window's
-thresholds lie at -2.9 to -3.9 mV and +3.4 to +4.6 mV of vsig against vref
-over the same three corners, which at a 9 mV detector full scale is 0.75
-to 0.83 and 1.17 to 1.23 times the locked amplitude; its 20 mismatch
-samples at tt lie from -5.0 to -2.1 mV and from 2.6 to 5.8 mV, and it
-reads "not settled" with no bias at every corner (lock_window bench,
-schematic). In the macro it does not yet read a settled chain as settled,
-so lock_ok is tied to en (doc/failures.rst entry 45, signoff/pending). The
-chain at ss_cold and ff_hot and the power-down bench were not run with
-clk_watch in.
-
-The drawn integrators pass their own configurations (`signoff run
-signoff/integ.toml` and `signoff/integ_out.toml`, SIGNOFF PASS each):
-integ's 2 MHz over 10 MHz gain is at most 1.23 and integ_out's gain at
-10 MHz lies from 3.03 to 3.56 (limit 2.97 to 3.63), extracted. integ covers
-14,568 um2 and integ_out 26,528 um2. The model, the missing-edge
-detector and the misses at the crossings are open, as signoff/pending
-lists.
+The misses and the parts not yet built are listed in signoff/pending.
 
 ### 2.1 Sequencer logic and flow
 
@@ -212,6 +156,10 @@ design benches preset (the chain with the loop held at the middle of its
 trim) and loop_plant (the loop on an ideal plant) run from the same file,
 for example `signoff sim bench/crossings.toml preset --corner tt`.
 
+`make noise` runs the .noise estimate of stages 2 to 7 (bench/noise.spice),
+and `make plots` redraws the datasheet's plots in doc/ from a sign-off run
+in build/signoff/liftone and the table that `make spectrum` writes.
+
 ## 4. Tools
 
 The project needs the following tools on the PATH.
@@ -238,9 +186,11 @@ built yet is listed in signoff/pending, which CI prints.
 |---|---|
 | ip/ | one SPICE subcircuit per block, and the top level liftone.spice |
 | rtl/ | the sequencer, its d_cosim wrapper, synthesis script and make rules |
+| model/ | the real-number SystemVerilog model, its block runs and the model bench's scripts |
+| flow/ | the OpenROAD flow script, configuration and SDC of the sequencer |
 | flow/ | the sequencer's OpenROAD configuration, constraints and report scripts |
 | bench/ | ngspice benches and the measurement includes they share |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | test runner, the sequencer testbench and synthetic cases |
 | layout/ | Magic Tcl scripts of the drawn cells and the script that draws their pictures |
-| doc/ | design review table, design-failure notes, sweep records and layout pictures |
+| doc/ | datasheet, design review table, design-failure notes, sweep records and plots |
