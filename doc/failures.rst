@@ -585,3 +585,14 @@ with 2 pF on the tail gate pb, left the chain result unchanged, so the
 cause is not established. lock_window is kept as a block with its own
 bench, and lock_ok is tied to en in the macro until the window reads a
 settled chain as settled. signoff/pending lists it.
+
+46. Model bench without the missing-edge detector
+=================================================
+
+The sign-off run of commit a0bca9f gave no model_hd3 figure at any corner.
+The model bench's short transistor chain includes ip/liftone.spice, which
+by then instantiated clk_watch, but the bench's cell list in
+signoff/liftone.toml predated that block, so signoff supplied no clk_watch
+and ngspice stopped on an unknown subcircuit. clk_watch was added to the
+list. The bench then ran at tt, ss_cold and ff_hot (1.76, 2.67 and
+34.2 dB, model against schematic and extracted core).

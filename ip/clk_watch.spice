@@ -59,6 +59,12 @@ Cw_toplo  toplo  vss 1f
 Cw_tophi  tophi  vss 1f
 Cw_ramplo ramplo vss 2f
 Cw_ramphi ramphi vss 2f
+Cw_ra1    ra1    vss 1f
+Cw_ra2    ra2    vss 1f
+Cw_ra3    ra3    vss 1f
+Cw_rb1    rb1    vss 1f
+Cw_rb2    rb2    vss 1f
+Cw_rb3    rb3    vss 1f
 Cw_oklo   oklo   vss 1f
 Cw_okhi   okhi   vss 1f
 

@@ -49,7 +49,7 @@ XMC4  pc2    vss  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 p
 XMH0  th    pb    vdd  vdd sky130_fd_pr__pfet_01v8 w=2  l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58    $ 0.25 uA tail
 XMH1  dh    sigf  th   vdd sky130_fd_pr__pfet_01v8 w=42.9 l=12.5 ad=12.4 as=12.4 pd=86.4 ps=86.4
 XMH2  oh    reff  th   vdd sky130_fd_pr__pfet_01v8 w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMH3  dh    dh    vss  vss sky130_fd_pr__nfet_01v8 w=2  l=20 ad=0.58 as=0.58 pd=4.58  ps=4.58    $ strong inversion, 40 um2, moderate inversion
+XMH3  dh    dh    vss  vss sky130_fd_pr__nfet_01v8 w=2  l=20 ad=0.58 as=0.58 pd=4.58  ps=4.58    $ 40 um2 load, moderate inversion
 XMH4  oh    dh    vss  vss sky130_fd_pr__nfet_01v8 w=2  l=20 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XMH5  inh   oh    vss  vss sky130_fd_pr__nfet_01v8 w=2  l=20 ad=0.58 as=0.58 pd=4.58  ps=4.58    $ same density as the load, no systematic offset
 XMH6  inh   pb    vdd  vdd sky130_fd_pr__pfet_01v8 w=1  l=4  ad=0.29 as=0.29 pd=2.58  ps=2.58
