@@ -178,3 +178,100 @@ extracted, unless named otherwise.
        under the tone that follows), bench/preset.spice (from bench/crossings.toml),
        wake_amplitude at every corner and
        ``make crossings`` (doc/crossings.rst).
+
+3. Review of the third landing
+==============================
+
+The landed design was read block by block and run on its own benches, with
+the chain bench at further crossings of the operating ranges. Each finding
+came with the run that showed it. The table gives each one, its fix and the
+run that covers it. A finding whose fix is not made yet says so and stands
+in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR14
+     - lock_window joined into the macro needs over 10 us to bias up. The
+       2 pF on its tail gate is charged by a 0.125 uA copy alone, so at
+       7.5 us both comparators still read "outside" and tone_valid never
+       rises. Its bench found the thresholds in DC near 0.35 V, while the
+       chain holds vsig and vref near 0.51 V.
+     - serious
+     - @DR14_FIX@
+     - @DR14_COVER@
+   * - DR15
+     - The model is compared with a transistor record that has not
+       settled. At ff_hot the 1.5 us reference gives -53.3 dBc of HD3
+       where the settled chain gives -64.6 dBc, and the model gives
+       -87.5 dBc. The slew stage's loss reads 1e12 Ohm at tt and
+       35.7 kOhm at ff_hot.
+     - serious
+     - @DR15_FIX@
+     - @DR15_COVER@
+   * - DR16
+     - The trim runs out at ss, 1.71 V, 85 C with res_high_po and the MIM
+       high. The tone settles toward 162.5 mVpp and tone_valid rises with
+       the amplitude 10.1 % from final.
+     - serious
+     - Not made yet. The trim is to be centred and sized from the
+       amplitude at mid-trim over every crossing of process, supply,
+       temperature and passives, and the chain bench is to print the trim
+       position at lock.
+     - Listed in signoff/pending. A crossings run over every combination,
+       and a project row on the trim position at lock.
+   * - DR17
+     - Power (1.192 mW against 1.2 mW at tt) and tail headroom (0.2025 V
+       against 0.2 V at ss_cold) have about 1 % margin.
+     - moderate
+     - Not made yet. At least 5 % margin on every binding row.
+     - Listed in signoff/pending. power and tail_headroom in sign-off, with
+       the margin in the datasheet's results table.
+   * - DR18
+     - Mismatch sample 17 at tt raises tone_valid with the tone 5.05 % from
+       final, and no row judges the samples' flag error.
+     - serious
+     - The flag waits for lock_window (DR14). The preset recentring of
+       DR19, a project row on the samples' flag error and a drift check on
+       the chain record are not made yet.
+     - Listed in signoff/pending. A project row on valid_error_pct over
+       the 20 samples at tt.
+   * - DR19
+     - integ_out_gain is measured without the detector that loads the
+       output stage, so the chain runs about 20 % under its design gain
+       and the preset leaves the tone 24 to 54 % low.
+     - serious
+     - Not made yet. The gain bench is to load the stage with the
+       detector's coupling network and the ladder, and C3 or C1 is to be
+       recentred.
+     - Listed in signoff/pending. integ_out_gain on the loaded bench and
+       a project row on preset_error_pct.
+   * - DR20
+     - The power row leaves out the sequencer, which runs in Icarus and
+       draws nothing in the chain bench.
+     - moderate
+     - Not made yet. The power figure is to include the sequencer's
+       current from its kit-cell netlist.
+     - Listed in signoff/pending. power at tt.
+   * - DR21
+     - In power-down two pfets tie outp and outn to vdd, which loads a
+       receiver whose termination has a common-mode path.
+     - serious
+     - Not made yet. The outputs are to go to high impedance or a weak
+       park that the receiver accepts.
+     - Listed in signoff/pending. A powerdown case with the receiver
+       terminated by 2 x 5 kOhm to 0.9 V.
+   * - DR22
+     - C3 of the drawn output stage is 3.3 % smaller on outp, and the
+       drawn capacitor pairs have their centroids 31 to 140 um apart.
+     - moderate
+     - Not made yet. Equal capacitors with their units interleaved about a
+       common centre.
+     - Listed in signoff/pending. LVS of the redrawn cells, HD2 over the
+       mismatch samples with the extracted core.

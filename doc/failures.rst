@@ -542,7 +542,7 @@ Two causes are open. The stage run cannot tell the coupling corner from the
 stage pole through the loaded gain, and the model's triangle has ideal
 corners. The 20 MHz ripple of the tails, which the model leaves out, also
 adds to the transistors' third harmonic. The row stays pending.
-=======
+
 43. Window thresholds from a width ratio in moderate inversion
 ==============================================================
 
