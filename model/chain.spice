@@ -1,9 +1,8 @@
 * ============================================================================
-*  chain.spice      short transistor chain for the model comparison
+*  chain.spice      transistor chain for the model comparison
 * ============================================================================
-* Enabled at 0.2 us. hold falls near 2 us and the record runs 1.5 us past
-* it, so the loop starts from its preset and the tone is read on the last
-* two periods.
+* Stimulus, load and record as in the chain bench: enabled at 0.2 us, run
+* to 7.5 us, where the amplitude has settled. The bench reads the record.
 
 vdd    vdd    0 {vdd}
 vsq    sq_src 0 pulse(0 {vdd} 0 10n 10n 40n 100n)
@@ -19,7 +18,7 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 .save v(outp) v(outn) v(xdut.hold)
-.tran 0.2n 3.5u 0 0.5n
+.tran 0.2n 7.5u 0 0.5n
 
 .control
 set num_threads=1
@@ -28,16 +27,8 @@ meas tran t_hold_fall when v(xdut.hold)=0.9 fall=1
 let chain_hold_us = t_hold_fall/1u
 print chain_hold_us
 
-* fourier takes the last period of its fundamental, so 5 MHz spans two tone
-* periods and the tone and HD3 sit in bins 2 and 6.
 linearize v(outp) v(outn)
-set nfreqs       = 7
-set fourgridsize = 1000
 let vout = v(outp) - v(outn)
-fourier 5e6 vout
-let harmonic = fourier11[1]
-let chain_amplitude_mvpp = 2000*harmonic[2]
-let chain_hd3_dbc = 20*log10(harmonic[6]/harmonic[2])
-print chain_amplitude_mvpp chain_hd3_dbc
+wrdata chain_tone.txt vout
 .endc
 .end

@@ -7,12 +7,17 @@
 // ----------------------------------------------------------------------------
 //  Stage 1, slewing integrator
 // ----------------------------------------------------------------------------
-// The pair steers its whole tail, so C1 sees +-I1 and leaks through R1.
+// The pair steers its whole tail within EDGE, so C1 sees +-I1. It loses
+// charge through G1 and through stage 2's coupling network, RL in series
+// with CL.
 module liftone_slew #(
-    parameter real DT    = 0.1e-9,
-    parameter real I1    = 8e-6,
-    parameter real C1    = 6.7e-12,
-    parameter real R1    = 400e3,
+    parameter real DT     = 0.1e-9,
+    parameter real I1     = 30e-6,
+    parameter real C1     = 6.7e-12,
+    parameter real G1     = 5e-6,
+    parameter real EDGE   = 3e-9,
+    parameter real RL     = 42e3,
+    parameter real CL     = 0.8e-12,
     parameter real PERIOD = 100e-9
 ) (
     input  logic tick,
@@ -20,16 +25,34 @@ module liftone_slew #(
     input  logic on,
     output real  vout
 );
+    real steer;
+    real target;
+    real vload;
+    real iload;
     real current;
 
     // Off, the output rests at the bottom of its steady triangle, so the
     // ramp starts centred and no step reaches stage 2.
-    initial vout = 0.0;
+    initial begin
+        vout  = 0.0;
+        vload = 0.0;
+        steer = -1.0;
+    end
 
     always @(posedge tick) begin
-        if (!on) vout = -I1*PERIOD/(4.0*C1);
-        current = !on ? 0.0 : (drive ? I1 : -I1);
-        vout    = vout + DT*(current - vout/R1)/C1;
+        target = drive ? 1.0 : -1.0;
+        if (!on) begin
+            vout  = -I1*PERIOD/(4.0*C1);
+            vload = vout;
+            steer = target;
+        end
+        if (EDGE <= DT)          steer = target;
+        else if (steer < target) steer = (steer + 2.0*DT/EDGE > target) ? target : steer + 2.0*DT/EDGE;
+        else if (steer > target) steer = (steer - 2.0*DT/EDGE < target) ? target : steer - 2.0*DT/EDGE;
+        current = on ? I1*steer : 0.0;
+        iload   = (vout - vload)/RL;
+        vload   = vload + DT*iload/CL;
+        vout    = vout + DT*(current - G1*vout - iload)/C1;
     end
 endmodule
 
@@ -144,16 +167,18 @@ endmodule
 // ----------------------------------------------------------------------------
 //  Missing-edge detector
 // ----------------------------------------------------------------------------
-// Retriggered by either edge of sq_in, low after TIMEOUT without one and
-// while en is low.
+// Retriggered by either edge of sq_in, low after TIMEOUT_LOW with the clock
+// stopped low or TIMEOUT_HIGH stopped high, and while en is low.
 module liftone_clk_watch #(
-    parameter real TIMEOUT = 300e-9
+    parameter real TIMEOUT_LOW  = 300e-9,
+    parameter real TIMEOUT_HIGH = 300e-9
 ) (
     input  logic sq_in,
     input  logic en,
     output logic clk_ok
 );
     realtime last_edge;
+    real     timeout;
 
     initial begin
         last_edge = 0;
@@ -169,18 +194,23 @@ module liftone_clk_watch #(
         end
     end
 
-    always #1 if (en && ($realtime - last_edge)*1e-9 > TIMEOUT) clk_ok = 1'b0;
+    always #1 begin
+        timeout = sq_in ? TIMEOUT_HIGH : TIMEOUT_LOW;
+        if (en && ($realtime - last_edge)*1e-9 > timeout) clk_ok = 1'b0;
+    end
 endmodule
 
 // ----------------------------------------------------------------------------
 //  Lock window
 // ----------------------------------------------------------------------------
+// error is vsig less vref. The window is open between LOW and HIGH.
 module liftone_lock_window #(
-    parameter real WINDOW = 2e-3
+    parameter real LOW  = -3e-3,
+    parameter real HIGH = 3e-3
 ) (
     input  real  error,
     input  logic bias_ok,
     output logic lock_ok
 );
-    assign lock_ok = bias_ok && error < WINDOW && error > -WINDOW;
+    assign lock_ok = bias_ok && error > LOW && error < HIGH;
 endmodule

@@ -40,7 +40,8 @@ module liftone_model (
     //  Chain
     // ------------------------------------------------------------------------
     liftone_slew #(.DT(`LIFTONE_DT), .I1(`LIFTONE_SLEW_CURRENT), .C1(`LIFTONE_SLEW_C),
-                   .R1(`LIFTONE_SLEW_R))
+                   .G1(`LIFTONE_SLEW_G), .EDGE(`LIFTONE_SLEW_EDGE), .RL(`LIFTONE_SLEW_LOAD_R),
+                   .CL(`LIFTONE_SLEW_LOAD_C))
         stage1 (.tick(tick), .drive(sq_in), .on(on), .vout(stage[1]));
 
     genvar k;
@@ -78,10 +79,10 @@ module liftone_model (
     // ------------------------------------------------------------------------
     //  Sequencer and its watchdogs
     // ------------------------------------------------------------------------
-    liftone_clk_watch #(.TIMEOUT(`LIFTONE_MISSING_EDGE)) clk_watch (
+    liftone_clk_watch #(.TIMEOUT_LOW(`LIFTONE_TIMEOUT_LOW), .TIMEOUT_HIGH(`LIFTONE_TIMEOUT_HIGH)) clk_watch (
         .sq_in(sq_in), .en(en), .clk_ok(clk_ok));
 
-    liftone_lock_window #(.WINDOW(`LIFTONE_LOCK_WINDOW)) lock_window (
+    liftone_lock_window #(.LOW(`LIFTONE_LOCK_LOW), .HIGH(`LIFTONE_LOCK_HIGH)) lock_window (
         .error(error), .bias_ok(bias_ok), .lock_ok(lock_ok));
 
     liftone_seq sequencer (

@@ -35,6 +35,20 @@ proc params::read_figures {path wanted} {
 }
 
 # ----------------------------------------------------------------------------
+#  Physical ranges
+# ----------------------------------------------------------------------------
+# A block run that misleads gives a parameter no circuit of that block can
+# have, so every parameter is held to a range that its devices allow.
+proc params::check {name value low high} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]
+            || $value < $low || $value > $high} {
+        catch {set value [format %.4g $value]}
+        error "$name = $value, outside its physical range $low to $high"
+    }
+    return $value
+}
+
+# ----------------------------------------------------------------------------
 #  Bisection on a monotonic function
 # ----------------------------------------------------------------------------
 proc params::solve {function target low high} {
@@ -54,77 +68,222 @@ proc params::solve {function target low high} {
     expr {sqrt($low*$high)}
 }
 
-proc params::highpass_ratio {corner} {
-    set x2  [expr {2e6/$corner}]
-    set x30 [expr {30e6/$corner}]
-    expr {($x2/sqrt(1 + $x2*$x2))/($x30/sqrt(1 + $x30*$x30))}
-}
-
 # ----------------------------------------------------------------------------
 #  Linear stage
 # ----------------------------------------------------------------------------
-# The short-circuit current carries gm times the coupling high-pass, whose
-# corner comes from its 2 MHz to 30 MHz ratio. The loaded gain at 10 MHz,
-# divided by that high-pass, is gm/(G + jwC).
-proc params::stage {figures amplitude tail_ratio} {
+# A stage is the coupling high-pass jw/(wc + jw) ahead of a lossy
+# integrator wu/(wp + jw). Its loaded gain at 10 and 30 MHz fixes the three
+# figures that shape a tone (the two magnitudes and the phase of H30 less
+# three times that of H10). A pure delay leaves that phase alone, so the
+# parasitic poles of the stage only move wc and wp a little.
+namespace eval params {
+    variable w10 [expr {2*3.14159265358979*10e6}]
+}
+
+proc params::stage_shape {wc wp} {
+    variable w10
+    set w30 [expr {3*$w10}]
+    set hp10 [expr {1/hypot(1, $wc/$w10)}]
+    set hp30 [expr {1/hypot(1, $wc/$w30)}]
+    set ratio [expr {$hp30/$hp10*hypot($wp, $w10)/hypot($wp, $w30)}]
+    set phase [expr {atan($wc/$w30) - atan($w30/$wp) - 3*(atan($wc/$w10) - atan($w10/$wp))}]
+    list $ratio [harmonics::wrap $phase]
+}
+
+proc params::stage_pole_for {wc ratio} {
+    variable w10
+    set low 1e3
+    set high 1e11
+    lassign [stage_shape $wc $low] r_low
+    lassign [stage_shape $wc $high] r_high
+    if {$ratio <= $r_low || $ratio >= $r_high} { return "" }
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {sqrt($low*$high)}]
+        lassign [stage_shape $wc $middle] r_mid
+        if {$r_mid < $ratio} { set low $middle } else { set high $middle }
+    }
+    expr {sqrt($low*$high)}
+}
+
+proc params::stage_fit {ratio phase guess} {
+    set pi 3.14159265358979
+    set roots {}
+    set previous ""
+    for {set index 0} {$index <= 600} {incr index} {
+        set wc [expr {2*$pi*1e5*pow(10, $index/200.0)}]
+        set wp [stage_pole_for $wc $ratio]
+        set miss ""
+        if {$wp ne ""} {
+            set miss [harmonics::wrap [expr {[lindex [stage_shape $wc $wp] 1] - $phase}]]
+        }
+        if {$previous ne "" && $miss ne ""} {
+            lassign $previous wc_low miss_low
+            if {$miss_low*$miss <= 0 && abs($miss_low - $miss) < $pi/2} {
+                set low $wc_low
+                set high $wc
+                for {set step 0} {$step < 60} {incr step} {
+                    set middle [expr {sqrt($low*$high)}]
+                    set wp_mid [stage_pole_for $middle $ratio]
+                    set miss_mid [harmonics::wrap [expr {[lindex [stage_shape $middle $wp_mid] 1] - $phase}]]
+                    if {$miss_mid*$miss_low > 0} {
+                        set low $middle
+                        set miss_low $miss_mid
+                    } else {
+                        set high $middle
+                    }
+                }
+                set wc_root [expr {sqrt($low*$high)}]
+                lappend roots [list $wc_root [stage_pole_for $wc_root $ratio]]
+            }
+        }
+        set previous [expr {$miss eq "" ? "" : [list $wc $miss]}]
+    }
+    if {[llength $roots] == 0} { error "no lossy integrator has these 10 and 30 MHz gains" }
+    set best [lindex $roots 0]
+    foreach root $roots {
+        if {abs(log([lindex $root 0]/$guess)) < abs(log([lindex $best 0]/$guess))} { set best $root }
+    }
+    return $best
+}
+
+# The cubic term of the pair, referred to its gate: i = gm (v - k3 v^3).
+# With the gate-to-output gain L = wu/(wp + jw), V3/V1^3 = -(k3/4) L30/L10^3,
+# which is real for a memoryless cubic. Its sign says whether the pair
+# compresses (k3 > 0) or expands.
+proc params::cubic {v1 v3 wu wp} {
+    variable w10
+    lassign $v1 re1 im1
+    lassign $v3 re3 im3
+    set m1 [expr {hypot($re1, $im1)}]
+    set p1 [expr {atan2($im1, $re1)}]
+    set m10 [expr {$wu/hypot($wp, $w10)}]
+    set p10 [expr {-atan($w10/$wp)}]
+    set m30 [expr {$wu/hypot($wp, 3*$w10)}]
+    set p30 [expr {-atan(3*$w10/$wp)}]
+    set magnitude [expr {4*hypot($re3, $im3)/pow($m1, 3)*pow($m10, 3)/$m30}]
+    set phase [harmonics::wrap [expr {3.14159265358979 + atan2($im3, $re3) - 3*$p1 + 3*$p10 - $p30}]]
+    list [expr {cos($phase) >= 0 ? $magnitude : -$magnitude}] \
+        [expr {min(abs($phase), 3.14159265358979 - abs($phase))}]
+}
+
+# figures: the stage run's; tone: phasors of its output record; amplitude:
+# the input tone's differential peak; design_gm: the stage's design gm.
+proc params::stage {figures tone amplitude tail_ratio design_gm} {
+    variable w10
     dict with figures {}
     set pi 3.14159265358979
-    set corner [solve params::highpass_ratio [expr {$i_short_2/$i_short_30}] 1e4 1e9]
-    set x30    [expr {30e6/$corner}]
-    set gm     [expr {$i_short_30*sqrt(1 + $x30*$x30)/$x30}]
+    set m10 [expr {hypot($h10_re, $h10_im)}]
+    set m30 [expr {hypot($h30_re, $h30_im)}]
+    set phase [harmonics::wrap [expr {atan2($h30_im, $h30_re) - 3*atan2($h10_im, $h10_re)}]]
 
-    # 10 MHz high-pass jx/(1 + jx) = (x^2 + jx)/(1 + x^2)
-    set x      [expr {10e6/$corner}]
-    set hp_re  [expr {$x*$x/(1 + $x*$x)}]
-    set hp_im  [expr {$x/(1 + $x*$x)}]
-    set hp_mag [expr {hypot($hp_re, $hp_im)}]
+    # Coupling corner from the short-circuit current. It reads low, because
+    # the pair's own capacitance divides the gate, so it only picks among roots.
+    set isc_ratio [expr {$i_short_10/$i_short_30}]
+    if {$isc_ratio >= 1} { error "stage: short-circuit current does not rise from 10 to 30 MHz" }
+    set x [expr {sqrt((1/($isc_ratio*$isc_ratio) - 1)/(9 - 1/($isc_ratio*$isc_ratio)))}]
+    set wc_isc [expr {$w10*$x}]
+    if {!($wc_isc > 0)} { error "stage: no coupling corner from the short-circuit current" }
 
-    # 1/core = HP/H
-    set h2     [expr {$h10_re*$h10_re + $h10_im*$h10_im}]
-    set inv_re [expr {($hp_re*$h10_re + $hp_im*$h10_im)/$h2}]
-    set inv_im [expr {($hp_im*$h10_re - $hp_re*$h10_im)/$h2}]
-    set omega  [expr {2*$pi*10e6}]
-    set cap    [expr {$gm*$inv_im/$omega}]
-    set loss   [expr {$gm*$inv_re}]
-    if {$cap <= 0 || $loss <= 0} { error "stage: no lossy integrator fits (C $cap, G $loss)" }
+    lassign [stage_fit [expr {$m30/$m10}] $phase $wc_isc] wc wp
+    set hp10 [expr {1/hypot(1, $wc/$w10)}]
+    set hp30 [expr {1/hypot(1, $wc/(3*$w10))}]
+    set wu   [expr {$m10*hypot($wp, $w10)/$hp10}]
+    set gm   [expr {$i_short_30/$hp30}]
+    set cap  [expr {$gm/$wu}]
     set exponent [expr {log($i_short_30_high/$i_short_30)/log(1.3)}]
+    lassign [cubic [lindex $tone 0] [lindex $tone 2] $wu $wp] k3 k3_phase
 
-    # Cubic term from the output HD3, referred back through the load
-    set gate   [expr {$amplitude*$hp_mag}]
-    set z_ratio [expr {hypot($loss, 3*$omega*$cap)/hypot($loss, $omega*$cap)}]
-    set k3     [expr {4*$hd3_out*$z_ratio/($gate*$gate)}]
+    check stage_gm [expr {$gm/$design_gm}] 0.5 2.0
+    check coupling_corner_mhz [expr {$wc/2/$pi/1e6}] 1.0 10.0
+    check stage_pole_mhz [expr {$wp/2/$pi/1e6}] 1.0 20.0
+    check stage_gm_exponent $exponent 0.2 1.2
+    check stage_k3_per_v2 [expr {abs($k3)}] 0.0 50.0
+    check stage_k3_phase_deg [expr {$k3_phase*180/$pi}] 0.0 60.0
 
     dict create \
-        wc       [expr {2*$pi*$corner}] \
-        gm       [expr {$gm*pow($tail_ratio, $exponent)}] \
-        c        $cap \
-        g        $loss \
-        k3       $k3 \
-        gm_exp   $exponent \
-        pole_mhz [expr {$loss/$cap/(2*$pi)/1e6}] \
-        corner_mhz [expr {$corner/1e6}] \
-        gain_10mhz [expr {sqrt($h2)}]
+        wc         $wc \
+        gm         [expr {$gm*pow($tail_ratio, $exponent)}] \
+        c          $cap \
+        g          [expr {$wp*$cap}] \
+        k3         $k3 \
+        k3_phase_deg [expr {$k3_phase*180/$pi}] \
+        gm_exp     $exponent \
+        pole_mhz   [expr {$wp/2/$pi/1e6}] \
+        corner_mhz [expr {$wc/2/$pi/1e6}] \
+        gain_10mhz $m10 \
+        gain_30mhz $m30 \
+        shape_deg  [expr {$phase*180/$pi}]
 }
 
 # ----------------------------------------------------------------------------
 #  Stage 1
 # ----------------------------------------------------------------------------
-# A ramp of +-I into C1 with leak R1 gives a peak-to-peak of
-# 2 I R1 tanh(T/(4 R1 C1)) over a period T.
-proc params::triangle_pp {current cap period r} {
-    expr {2*$current*$r*tanh($period/(4*$r*$cap))}
+# +-I1 with linear edges of Ts into C1, its loss G1 and stage 2's coupling
+# network, a series RL and CL. Harmonic n of the drive is
+# 4 I1/(n pi) sinc(n w Ts/2) in sine phase. C1 and G1 come from the
+# stage's own admittance, RL and CL from stage 2's input admittance, both
+# at 10 MHz, and Ts from the size of the triangle's third harmonic. The
+# phase of that harmonic and the fundamental are then checks.
+proc params::sinc {x} {
+    expr {$x == 0 ? 1.0 : sin($x)/$x}
 }
 
-proc params::slew {figures} {
+proc params::edge_ratio {x} {
+    expr {[sinc [expr {3*$x}]]/[sinc $x]}
+}
+
+proc params::slew_admittance {g1 c1 rl cl w} {
+    set d [expr {1 + pow($w*$rl*$cl, 2)}]
+    list [expr {$g1 + $w*$w*$rl*$cl*$cl/$d}] [expr {$w*$c1 + $w*$cl/$d}]
+}
+
+proc params::slew {figures own load tone} {
+    variable w10
     dict with figures {}
-    set cap [expr {$slew_current/$slew_slope}]
-    set lossless [expr {$slew_current*100e-9/(2*$cap)}]
-    if {$triangle_pp >= $lossless} {
-        set r 1e12
-    } else {
-        set r [solve [list params::triangle_pp $slew_current $cap 100e-9] $triangle_pp 1e3 1e12]
-    }
-    dict create current $slew_current c $cap r $r
+    set pi 3.14159265358979
+    set w30 [expr {3*$w10}]
+
+    set g1 [dict get $own y10_re]
+    set c1 [expr {[dict get $own y10_im]/$w10}]
+    set c1_30 [expr {[dict get $own y30_im]/$w30}]
+    set y_re [dict get $load y_in10_re]
+    set y_im [dict get $load y_in10_im]
+    set y2 [expr {$y_re*$y_re + $y_im*$y_im}]
+    if {$y2 <= 0 || $y_im <= 0} { error "slew: stage 2 input admittance $y_re + j$y_im is not a coupling network" }
+    set rl [expr {$y_re/$y2}]
+    set cl [expr {$y2/($w10*$y_im)}]
+
+    lassign [slew_admittance $g1 $c1 $rl $cl $w10] re1 im1
+    lassign [slew_admittance $g1 $c1 $rl $cl $w30] re3 im3
+    set z_ratio [expr {hypot($re3, $im3)/hypot($re1, $im1)}]
+
+    lassign [harmonics::third $tone] ratio phase
+    lassign [lindex $tone 0] v1_re v1_im
+    set v1 [expr {hypot($v1_re, $v1_im)}]
+    set edge [expr {3*$ratio*$z_ratio}]
+    if {$edge > 1} { error "slew: triangle third harmonic larger than a sharp triangle's" }
+    set x  [solve params::edge_ratio $edge 1e-6 [expr {$pi/3 - 1e-6}]]
+    set ts [expr {2*$x/$w10}]
+
+    # Checks: phase of the third harmonic and the fundamental
+    set model_phase [harmonics::wrap [expr {$pi - atan2($im3, $re3) + 3*atan2($im1, $re1)}]]
+    set phase_miss [expr {abs([harmonics::wrap [expr {$model_phase - $phase}]])*180/$pi}]
+    set v1_model [expr {4*$slew_current/$pi*[sinc $x]/hypot($re1, $im1)}]
+
+    check slew_current_ua [expr {$slew_current*1e6}] 10 60
+    check slew_c1_pf [expr {$c1*1e12}] 4 10
+    check slew_c1_30mhz_ratio [expr {$c1_30/$c1}] 0.95 1.05
+    check slew_c1_slope_ratio [expr {$c1*$slew_slope/$slew_current}] 0.8 1.25
+    check slew_leak_kohm [expr {1e-3/$g1}] 30 250
+    check slew_load_kohm [expr {$rl/1e3}] 25 70
+    check slew_load_pf [expr {$cl*1e12}] 0.3 1.5
+    check slew_edge_ns [expr {$ts*1e9}] 0 15
+    check slew_phase_miss_deg $phase_miss 0 10
+    check slew_fundamental_ratio [expr {$v1_model/$v1}] 0.9 1.1
+
+    dict create current $slew_current c $c1 r [expr {1/$g1}] load_r $rl load_c $cl edge $ts \
+        hd3_dbc [expr {20*log10($ratio)}] hd3_phase_deg [expr {$phase*180/$pi}] \
+        phase_miss_deg $phase_miss fundamental_ratio [expr {$v1_model/$v1}]
 }
 
 # ----------------------------------------------------------------------------
@@ -163,6 +322,29 @@ proc params::loop {figures} {
     if {$loop_k <= 0} { error "loop: integrator rate $loop_k has the wrong sign" }
     if {$loop_gain <= 0} { error "loop: trim gain $loop_gain has the wrong sign" }
     return $figures
+}
+
+# ----------------------------------------------------------------------------
+#  Missing-edge detector and lock window
+# ----------------------------------------------------------------------------
+# Time-outs from the last clock edge, clock stopped low and high. The ramps
+# are 3.4 MOhm into 0.1 pF, so a time-out far outside one to ten periods is
+# not this block.
+proc params::clk_watch {figures} {
+    dict with figures {}
+    check timeout_low_ns  $timeout_low_ns  100 1000
+    check timeout_high_ns $timeout_high_ns 100 1000
+    dict create low [expr {$timeout_low_ns*1e-9}] high [expr {$timeout_high_ns*1e-9}]
+}
+
+# Thresholds of vsig against vref. Each must lie inside the detector's own
+# full scale, or the window could never open or never close.
+proc params::lock_window {figures full_scale} {
+    dict with figures {}
+    set scale_mv [expr {$full_scale*1e3}]
+    check window_low_mv  [expr {$window_low_v*1e3}]  [expr {-$scale_mv}] -0.3
+    check window_high_mv [expr {$window_high_v*1e3}] 0.3 $scale_mv
+    dict create low $window_low_v high $window_high_v
 }
 
 # ----------------------------------------------------------------------------

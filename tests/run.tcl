@@ -569,43 +569,68 @@ expect_error model.log_truncated {params::read_figures [file join $model_cases t
     {detector_error_0 detector_error_60 detector_error_100 detector_error_140 detector_tau}} {no detector_error_100}
 expect_error model.log_twice {params::read_figures [file join $model_cases twice.log] {detector_error_0}} {printed 2 times}
 
-# A stage with known gm, C, G, coupling corner and cubic term, forward
-# computed, must come back. A swapped sign of the 10 MHz phase gives no
-# lossy integrator and must fail.
-proc synthetic_stage {gm cap loss corner k3 amplitude exponent} {
-    set pi 3.14159265358979
-    set w  [expr {2*$pi*10e6}]
-    foreach f {2e6 30e6} name {i_short_2 i_short_30} {
-        set x [expr {$f/$corner}]
-        set figures($name) [expr {$gm*$x/sqrt(1 + $x*$x)}]
-    }
-    set x [expr {10e6/$corner}]
-    set hp_re [expr {$x*$x/(1 + $x*$x)}]
-    set hp_im [expr {$x/(1 + $x*$x)}]
-    set d  [expr {$loss*$loss + $w*$w*$cap*$cap}]
-    set z_re [expr {$gm*$loss/$d}]
-    set z_im [expr {-$gm*$w*$cap/$d}]
-    set h_re [expr {$hp_re*$z_re - $hp_im*$z_im}]
-    set h_im [expr {$hp_re*$z_im + $hp_im*$z_re}]
-    set gate [expr {$amplitude*hypot($hp_re, $hp_im)}]
-    set z_ratio [expr {hypot($loss, 3*$w*$cap)/hypot($loss, $w*$cap)}]
-    dict create i_short_2 $figures(i_short_2) i_short_30 $figures(i_short_30) \
-        h10_re $h_re h10_im $h_im i_short_30_high [expr {$figures(i_short_30)*pow(1.3, $exponent)}] \
-        hd3_out [expr {$k3*$gate*$gate/4/$z_ratio}]
+# A stage with known coupling corner, pole, unity-gain frequency and cubic
+# term, forward computed, must come back, with the sign of its cubic term.
+# A 10 MHz phase of the wrong sign gives no lossy integrator and must fail.
+proc complex_mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
 }
-set known [synthetic_stage 120e-6 2e-12 80e-6 3.5e6 2.0 0.06 0.5]
-set stage [params::stage $known 0.06 1.0]
-expect_close model.stage_known [list \
-    gm     [dict get $stage gm]         120e-6 1e-9 \
-    c      [dict get $stage c]          2e-12  1e-16 \
-    g      [dict get $stage g]          80e-6  1e-9 \
-    corner [dict get $stage corner_mhz] 3.5    1e-4 \
-    k3     [dict get $stage k3]         2.0    1e-4 \
-    gm_exp [dict get $stage gm_exp]     0.5    1e-6]
-set scaled [params::stage $known 0.06 2.0]
+proc complex_div {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br*$br + $bi*$bi}]
+    list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]
+}
+
+proc synthetic_stage {fc fp gm cap k3 amplitude exponent} {
+    set pi 3.14159265358979
+    set wc [expr {2*$pi*$fc}]
+    set wp [expr {2*$pi*$fp}]
+    set wu [expr {$gm/$cap}]
+    foreach n {1 3} {
+        set w [expr {2*$pi*10e6*$n}]
+        set hp($n) [complex_div [list 0 $w] [list $wc $w]]
+        set lg($n) [complex_div [list $wu 0] [list $wp $w]]
+        set h($n)  [complex_mul $hp($n) $lg($n)]
+        set isc($n) [expr {$gm*hypot([lindex $hp($n) 0], [lindex $hp($n) 1])}]
+    }
+    set gate [complex_mul $hp(1) [list $amplitude 0]]
+    set v1 [complex_mul $lg(1) $gate]
+    set cube [complex_mul $gate [complex_mul $gate $gate]]
+    set v3 [complex_mul [list [expr {-$k3/4}] 0] [complex_mul $cube $lg(3)]]
+    list [dict create h10_re [lindex $h(1) 0] h10_im [lindex $h(1) 1] \
+              h30_re [lindex $h(3) 0] h30_im [lindex $h(3) 1] \
+              i_short_10 $isc(1) i_short_30 $isc(3) \
+              i_short_30_high [expr {$isc(3)*pow(1.3, $exponent)}]] \
+         [list $v1 {0 0} $v3]
+}
+
+foreach {case k3} {model.stage_compressive 2.0 model.stage_expansive -1.5} {
+    lassign [synthetic_stage 3.5e6 6e6 120e-6 1.6e-12 $k3 0.06 0.5] known tone
+    set stage [params::stage $known $tone 0.06 1.0 125e-6]
+    expect_close $case [list \
+        corner [dict get $stage corner_mhz] 3.5    1e-3 \
+        pole   [dict get $stage pole_mhz]   6.0    1e-3 \
+        gm     [dict get $stage gm]         120e-6 1e-9 \
+        c      [dict get $stage c]          1.6e-12 1e-15 \
+        g      [dict get $stage g]          [expr {2*3.14159265358979*6e6*1.6e-12}] 1e-9 \
+        k3     [dict get $stage k3]         $k3    1e-3 \
+        gm_exp [dict get $stage gm_exp]     0.5    1e-6]
+}
+lassign [synthetic_stage 3.5e6 6e6 120e-6 1.6e-12 2.0 0.06 0.5] known tone
+set scaled [params::stage $known $tone 0.06 2.0 125e-6]
 expect_close model.stage_tail_scaled [list gm [dict get $scaled gm] [expr {120e-6*sqrt(2)}] 1e-9]
-dict set known h10_im [expr {-[dict get $known h10_im]}]
-expect_error model.stage_swapped_phase {params::stage $known 0.06 1.0} {no lossy integrator}
+set swapped [dict replace $known h10_im [expr {-[dict get $known h10_im]}]]
+expect_error model.stage_swapped_phase {params::stage $swapped $tone 0.06 1.0 125e-6} {no lossy integrator}
+
+# gm of 300 uA/V against a 125 uA/V design, and a pole at 30 MHz, are no
+# stage of this chain.
+lassign [synthetic_stage 3.5e6 6e6 300e-6 4e-12 2.0 0.06 0.5] strong strong_tone
+expect_error model.stage_gm_range {params::stage $strong $strong_tone 0.06 1.0 125e-6} {stage_gm = 2.4}
+lassign [synthetic_stage 3.5e6 30e6 120e-6 1.6e-12 2.0 0.06 0.5] fast fast_tone
+expect_error model.stage_pole_range {params::stage $fast $fast_tone 0.06 1.0 125e-6} {stage_pole_mhz = 30}
 
 # Loop run: a rate of the wrong sign or an error far from the 2 mV applied
 set loop_good [dict create loop_preset_v 0.89 loop_k 3e7 loop_gain 2.0 loop_tail_ua 2.3 loop_vcm_v 1.17 loop_error 1.3e-3]
@@ -613,12 +638,99 @@ report model.loop_good [expr {![catch {params::loop $loop_good}]}] "refused a go
 expect_error model.loop_wrong_sign {params::loop [dict replace $loop_good loop_k -1.2e8]} {wrong sign}
 expect_error model.loop_not_regulating {params::loop [dict replace $loop_good loop_error 5.6e-3]} {not near the 2 mV}
 
-# Stage 1: 27 uA into 7 pF with a 200 kOhm leak
-set pp [params::triangle_pp 27e-6 7e-12 100e-9 200e3]
-set slew [params::slew [dict create slew_current 27e-6 slew_slope [expr {27e-6/7e-12}] triangle_pp $pp]]
+# Stage 1: 30 uA into 6.5 pF with a 150 kOhm leak, stage 2's 40 kOhm and
+# 0.8 pF as its load and 4 ns edges, forward computed. Its triangle has a
+# third harmonic above that of a sharp triangle if the edges are dropped.
+proc synthetic_slew {current cap leak load_r load_c edge} {
+    set pi 3.14159265358979
+    set w [expr {2*$pi*10e6}]
+    set own [dict create y10_re [expr {1/$leak}] y10_im [expr {$w*$cap}] \
+                 y30_re [expr {1/$leak}] y30_im [expr {3*$w*$cap}]]
+    set y_in [complex_div {1 0} [list $load_r [expr {-1/($w*$load_c)}]]]
+    set load [dict create y_in10_re [lindex $y_in 0] y_in10_im [lindex $y_in 1]]
+    set tone {}
+    foreach n {1 2 3} {
+        if {$n == 2} {
+            lappend tone {0 0}
+            continue
+        }
+        set x [expr {$n*$w*$edge/2}]
+        set drive [list 0 [expr {-4*$current/($n*$pi)*[params::sinc $x]}]]
+        lappend tone [complex_div $drive [params::slew_admittance [expr {1/$leak}] $cap $load_r $load_c [expr {$n*$w}]]]
+    }
+    list [dict create slew_current $current triangle_pp 0.2 slew_slope [expr {$current/$cap}]] $own $load $tone
+}
+
+lassign [synthetic_slew 30e-6 6.5e-12 150e3 40e3 0.8e-12 4e-9] figures own load tone
+set slew [params::slew $figures $own $load $tone]
 expect_close model.slew_known [list \
-    c [dict get $slew c] 7e-12 1e-18 \
-    r [dict get $slew r] 200e3 1.0]
+    c      [dict get $slew c]      6.5e-12 1e-17 \
+    r      [dict get $slew r]      150e3   1e-3 \
+    load_r [dict get $slew load_r] 40e3    1e-3 \
+    load_c [dict get $slew load_c] 0.8e-12 1e-18 \
+    edge   [dict get $slew edge]   4e-9    1e-13 \
+    phase  [dict get $slew phase_miss_deg] 0 1e-6]
+lassign [synthetic_slew 30e-6 6.5e-12 150e3 40e3 0.8e-12 0] figures own load tone
+set sharp [lreplace $tone 2 2 [complex_mul [lindex $tone 2] {1.05 0}]]
+expect_error model.slew_sharper_than_triangle {params::slew $figures $own $load $sharp} {larger than a sharp triangle}
+lassign [synthetic_slew 30e-6 6.5e-12 20e3 40e3 0.8e-12 4e-9] figures own load tone
+expect_error model.slew_leak_range {params::slew $figures $own $load $tone} {slew_leak_kohm = 20}
+
+# Missing-edge time-outs and window thresholds
+set watch [params::clk_watch {timeout_low_ns 290 timeout_high_ns 310}]
+expect_close model.clk_watch [list low [dict get $watch low] 290e-9 1e-15 high [dict get $watch high] 310e-9 1e-15]
+expect_error model.clk_watch_range {params::clk_watch {timeout_low_ns 290 timeout_high_ns 3000}} {timeout_high_ns = 3000}
+set window [params::lock_window {window_low_v -3.5e-3 window_high_v 4.2e-3} 8e-3]
+expect_close model.lock_window [list low [dict get $window low] -3.5e-3 1e-12 high [dict get $window high] 4.2e-3 1e-12]
+expect_error model.lock_window_swapped {params::lock_window {window_low_v 3.5e-3 window_high_v -4.2e-3} 8e-3} {window_low_mv = 3.5}
+expect_error model.lock_window_range {params::lock_window {window_low_v -3.5e-3 window_high_v 9e-3} 8e-3} {window_high_mv = 9}
+expect_error model.check_garbled {params::check stage_pole_mhz nan 1 20} {stage_pole_mhz}
+
+# ----------------------------------------------------------------------------
+#  Records read over whole periods
+# ----------------------------------------------------------------------------
+# 100 mV at 0.3 rad with 2 mV of third harmonic at -1.1 rad
+lassign [harmonics::read_columns [file join $model_cases harmonic.txt] 0 200] step samples
+set phasors [harmonics::phasors $samples $step 100.0 3]
+lassign [lindex $phasors 0] re1 im1
+lassign [harmonics::third $phasors] ratio phase
+expect_close model.harmonic_known [list \
+    step      $step                   1.0     1e-9 \
+    amplitude [expr {hypot($re1, $im1)}] 0.1  1e-9 \
+    phase1    [expr {atan2($im1, $re1)}] 0.3  1e-6 \
+    ratio     $ratio                  0.02    1e-8 \
+    phase3    $phase                  -2.0    1e-6]
+
+# Envelope drift over ten periods is the slope over the mean: 0.4890 % a
+# period for steps of +0.5 %, -0.5115 % for -0.5 % and 0.09955 % for 0.1 %
+foreach {case file want} {
+    model.drift_settled  settled.txt  0.0
+    model.drift_creeping creeping.txt 0.09955
+    model.drift_rising   rising.txt   0.48900
+    model.drift_falling  falling.txt  -0.51151
+} {
+    lassign [harmonics::read_columns [file join $model_cases $file] 0 1000] step samples
+    set record [harmonics::record $samples $step 100.0]
+    expect_close $case [list drift [dict get $record drift_pct] $want 1e-4 \
+        amplitude [dict get $record amplitude_vpp] [expr {$file eq "settled.txt" ? 0.2 : [dict get $record amplitude_vpp]}] 1e-9]
+}
+foreach {case file} {model.unsettled_rising rising.txt model.unsettled_falling falling.txt} {
+    lassign [harmonics::read_columns [file join $model_cases $file] 0 1000] step samples
+    set record [harmonics::record $samples $step 100.0]
+    expect_error $case {harmonics::check_settled $record 0.2} {record not settled}
+}
+lassign [harmonics::read_columns [file join $model_cases creeping.txt] 0 1000] step samples
+set record [harmonics::record $samples $step 100.0]
+report model.settled_creeping [expr {![catch {harmonics::check_settled $record 0.2}]}] "refused a settled record"
+
+expect_error model.record_gap     {harmonics::read_columns [file join $model_cases gap.txt] 0 1000} {grid breaks}
+expect_error model.record_short   {harmonics::read_columns [file join $model_cases short.txt] 0 1000} {short of 1000}
+expect_error model.record_garbled {harmonics::read_columns [file join $model_cases garbled.txt] 0 100} {not a time and a value}
+expect_error model.record_missing {harmonics::read_columns [file join $model_cases absent.txt] 0 100} {no record}
+expect_error model.record_one_period {
+    lassign [harmonics::read_columns [file join $model_cases harmonic.txt] 0 100] step samples
+    harmonics::record $samples $step 100.0
+} {two or more whole}
 
 # ----------------------------------------------------------------------------
 #  Sequencer testbench, on the RTL and on the kit-cell netlist

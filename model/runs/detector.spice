@@ -50,6 +50,11 @@ let detector_error_100 = error_100
 let detector_error_140 = error_140
 print detector_error_0 detector_error_60 detector_error_100 detector_error_140
 
+* Level of the detector outputs near lock, where the window compares them
+meas tran vref_100 avg v(vref) from=2.6u to=3u
+let detector_vref_v = vref_100
+print detector_vref_v
+
 * Ripple pole from the rise after the first step, 63 % of its way
 let level_63 = error_0 + 0.632*(error_60 - error_0)
 meas tran t_63 when error=$&level_63 rise=1 from=1u

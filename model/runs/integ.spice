@@ -43,7 +43,9 @@ vinn     inn     vcmbuf dc 0 ac 0.5 180 sin(0 {-amp/2} 10meg)
 vpreoff  preoff  0 0
 vprebon  prebon  0 {vdd}
 
-xstage   vdd 0 inp  inn  vcm   outp  outn  cmout  iref vcm preoff prebon integ
+vmeasp   inp     stinp 0
+vmeasn   inn     stinn 0
+xstage   vdd 0 stinp stinn vcm outp  outn  cmout  iref vcm preoff prebon integ
 xnext    vdd 0 outp outn cmout nextp nextn nextcm iref3 vcm preoff prebon integ
 
 * ----------------------------------------------------------------------------
@@ -58,16 +60,28 @@ vshn     shnac   0 0
 .control
 set num_threads=1
 
-* Short-circuit current at 2 and 30 MHz, loaded gain at 10 MHz
-foreach f 2meg 10meg 30meg
+* Loaded gain and short-circuit current at the tone and its third harmonic
+foreach f 10meg 30meg
   ac lin 1 $f $f
 end
-let i_short_2  = abs(ac1.i(vshp) - ac1.i(vshn))
-let i_short_30 = abs(ac3.i(vshp) - ac3.i(vshn))
-let h10        = ac2.v(outp) - ac2.v(outn)
-let h10_re     = real(h10)
-let h10_im     = imag(h10)
-print i_short_2 i_short_30 h10_re h10_im
+let h10    = ac1.v(outp) - ac1.v(outn)
+let h30    = ac2.v(outp) - ac2.v(outn)
+let h10_re = real(h10)
+let h10_im = imag(h10)
+let h30_re = real(h30)
+let h30_im = imag(h30)
+let i_short_10 = abs(ac1.i(vshp) - ac1.i(vshn))
+let i_short_30 = abs(ac2.i(vshp) - ac2.i(vshn))
+print h10_re h10_im h30_re h30_im i_short_10 i_short_30
+
+* Input admittance, the load that this stage puts on the one before it
+let y_in10 = ac1.i(vmeasp) - ac1.i(vmeasn)
+let y_in30 = ac2.i(vmeasp) - ac2.i(vmeasn)
+let y_in10_re = real(y_in10)
+let y_in10_im = imag(y_in10)
+let y_in30_re = real(y_in30)
+let y_in30_im = imag(y_in30)
+print y_in10_re y_in10_im y_in30_re y_in30_im
 
 * Same at 1.3 times the tail
 alterparam tail_ref = 3.081u
@@ -78,12 +92,10 @@ print i_short_30_high
 alterparam tail_ref = 2.37u
 reset
 
-* Cubic term from the large-signal tone, last period of 1 us
-tran 0.2n 1u 0 0.2n
+* Large-signal tone, five periods after the coupling network settles
+tran 0.1n 1u 0.5u 0.1n
+linearize v(outp) v(outn)
 let vout = v(outp) - v(outn)
-fourier 10meg vout
-let hd3_out = fourier11[1][3]/fourier11[1][1]
-let fund_out = fourier11[1][1]
-print hd3_out fund_out
+wrdata integ_tone.txt vout
 .endc
 .end

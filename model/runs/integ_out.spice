@@ -58,15 +58,19 @@ vshn     shnac   0 0
 .control
 set num_threads=1
 
-foreach f 2meg 10meg 30meg
+* Loaded gain and short-circuit current at the tone and its third harmonic
+foreach f 10meg 30meg
   ac lin 1 $f $f
 end
-let i_short_2  = abs(ac1.i(vshp) - ac1.i(vshn))
-let i_short_30 = abs(ac3.i(vshp) - ac3.i(vshn))
-let h10        = ac2.v(outp) - ac2.v(outn)
-let h10_re     = real(h10)
-let h10_im     = imag(h10)
-print i_short_2 i_short_30 h10_re h10_im
+let h10    = ac1.v(outp) - ac1.v(outn)
+let h30    = ac2.v(outp) - ac2.v(outn)
+let h10_re = real(h10)
+let h10_im = imag(h10)
+let h30_re = real(h30)
+let h30_im = imag(h30)
+let i_short_10 = abs(ac1.i(vshp) - ac1.i(vshn))
+let i_short_30 = abs(ac2.i(vshp) - ac2.i(vshn))
+print h10_re h10_im h30_re h30_im i_short_10 i_short_30
 
 alterparam tail_ref = 12.324u
 reset
@@ -76,11 +80,10 @@ print i_short_30_high
 alterparam tail_ref = 9.48u
 reset
 
-tran 0.2n 1u 0 0.2n
+* Large-signal tone, five periods after the coupling network settles
+tran 0.1n 1u 0.5u 0.1n
+linearize v(outp) v(outn)
 let vout = v(outp) - v(outn)
-fourier 10meg vout
-let hd3_out = fourier11[1][3]/fourier11[1][1]
-let fund_out = fourier11[1][1]
-print hd3_out fund_out
+wrdata integ_out_tone.txt vout
 .endc
 .end

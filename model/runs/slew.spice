@@ -52,5 +52,10 @@ meas tran t_low  when vd=$&level_low  rise=last
 meas tran t_high when vd=$&level_high rise=last
 let slew_slope = 0.4*triangle_pp/(t_high - t_low)
 print slew_current triangle_pp slew_slope
+
+* Triangle over the last five periods, for its harmonics
+linearize v(o1p) v(o1n)
+let vtri = v(o1p) - v(o1n)
+wrdata slew_tone.txt vtri
 .endc
 .end
