@@ -83,7 +83,10 @@ proc kit_cells {names} {
 # ----------------------------------------------------------------------------
 #  ngspice runs in the background
 # ----------------------------------------------------------------------------
-spill [file join $dir .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
+# The kit's ss models give one pfet bin (w 0.42, l 20, in lock_window) a
+# negative Pclm at -40 C, which ngspice's model check stops on. The check is
+# off, as in signoff's own runs.
+spill [file join $dir .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 proc write_deck {name body} {
     global dir env
@@ -290,12 +293,14 @@ foreach {name dict key scale} {
     stage_gain_10mhz       linear gain_10mhz    1
     stage_gain_30mhz       linear gain_30mhz    1
     stage_k3               linear k3            1
+    stage_k3_phase_deg     linear k3_phase_deg  1
     out_gm_ua_per_v        out    gm            1e6
     out_corner_mhz         out    corner_mhz    1
     out_pole_mhz           out    pole_mhz      1
     out_gain_10mhz         out    gain_10mhz    1
     out_gain_30mhz         out    gain_30mhz    1
     out_k3                 out    k3            1
+    out_k3_phase_deg       out    k3_phase_deg  1
     slew_current_ua        first  current       1e6
     slew_c1_pf             first  c             1e12
     slew_leak_kohm         first  r             1e-3

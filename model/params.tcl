@@ -75,7 +75,7 @@ proc params::solve {function target low high} {
 # integrator wu/(wp + jw). Its loaded gain at 10 and 30 MHz fixes the three
 # figures that shape a tone (the two magnitudes and the phase of H30 less
 # three times that of H10). A pure delay leaves that phase alone, so the
-# parasitic poles of the stage only move wc and wp a little.
+# stage's excess delay does not enter the fit.
 namespace eval params {
     variable w10 [expr {2*3.14159265358979*10e6}]
 }
@@ -105,6 +105,9 @@ proc params::stage_pole_for {wc ratio} {
     expr {sqrt($low*$high)}
 }
 
+# Along a grid of wc, the pole that gives the magnitude ratio, and the
+# roots of the phase miss between them. Where two fit, the one nearest the
+# guess is taken.
 proc params::stage_fit {ratio phase guess} {
     set pi 3.14159265358979
     set roots {}
