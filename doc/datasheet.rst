@@ -411,43 +411,76 @@ off, the ladder is open and the sequencer is held in reset. clk_watch draws
 ========
 
 The real-number model (model/) is SystemVerilog that reads like the
-circuit's equations. Stage 1 slews a current into C1, each linear stage is a
-lossy integrator with its coupling high-pass, its own pole and the cubic
-term of its pair, the output stage drives the receiver load, and the
-detector, the loop with its preset, trim range and clamp, the missing-edge
-detector, the lock window and the sequencer's own RTL follow. Its
-parameters come from short block runs at the same corner (model/runs/),
-reduced by model/params.tcl into the run folder, and nothing is typed in.
-The model bench compares the model's HD3 with that of a 3.5 us transistor
-chain run from the preset, with hold released at 2 us.
+circuit's equations. Stage 1 steers +-I1 with a finite edge into C1, its
+loss and stage 2's coupling network. Each linear stage is a lossy
+integrator with its coupling high-pass, its own pole and the cubic term of
+its pair, and the output stage drives the receiver load. The detector, the
+loop with its preset, trim range and clamp, the missing-edge detector, the
+lock window and the sequencer's own RTL follow. The loop's trim range (0.7
+to 1.4 of the preset tail) is its design range. Every other parameter comes
+from block runs at the same corner (model/runs/), reduced by
+model/params.tcl, and each is refused outside a physical range written
+beside its reduction.
 
-The agreement at each corner is listed below (`signoff sim
-signoff/liftone.toml model --corner C --samples 0` on commit a0bca9f with
-clk_watch added to the bench's cells, model against schematic and extracted
-core). The sign-off run of a0bca9f measured no value, because clk_watch was
-missing from the bench's cell list there.
+The third harmonic is built from quantities that keep their phase. Each
+stage's loaded gain at 10 and 30 MHz sets its coupling corner and pole, so
+that both magnitudes and the phase of the 30 MHz gain less three times that
+of the 10 MHz gain are exact. The sign of each stage's cubic term comes
+from the phase of its output's third harmonic. Stage 1 takes C1 and its
+loss from its own admittance at 10 MHz, stage 2's coupling network from
+stage 2's input admittance, and its edge from the size of the triangle's
+third harmonic, measured with stage 2 as its load. The triangle's
+third-harmonic phase and fundamental are then checked against the
+transistors (within 10 degrees and 10 %). The missing-edge time-outs come
+from a clk_watch run, and the lock window's thresholds from a lock_window
+run with vsig swept against vref at the detector's own level at that
+corner.
+
+The model bench compares the model with the transistor chain, run from
+enable at 0.2 us to 7.5 us as in the chain bench. Both records are read
+over their last ten periods, and the bench fails on a record whose
+amplitude moves 0.2 % a period or more there. The block runs run in
+parallel with the chain, so one corner takes about 4 minutes of wall time,
+one chain run. The agreement at each corner is listed below (`signoff sim
+signoff/liftone.toml model --corner C`, commit dd9e8fe, model against
+schematic and extracted core). ff_low_hot is the crossing at ff, 1.71 V,
+85 C with passives low (`signoff sim bench/crossings.toml model --corner
+ff_low_hot --samples 0`).
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 22 22
+   :widths: 14 16 16 18 16 12
 
    * - Corner
+     - Model HD3 (dBc)
+     - Chain HD3 (dBc)
+     - Chain drift (% a period)
      - HD3 difference (dB)
      - Limit (dB)
    * - tt
-     - 1.76
+     - -57.24
+     - -57.86
+     - -0.0012
+     - 0.62
      - 3
    * - ss_cold
-     - 2.67
+     - -56.63
+     - -56.28
+     - -0.0057
+     - 0.34
      - 3
    * - ff_hot
-     - 34.2, missed
+     - -66.28
+     - -64.58
+     - 0.0014
+     - 1.70
      - 3
-
-At ff_hot the model's stage cubic terms nearly cancel the filtered
-triangle's third harmonic, and the transistor record is still rising in
-amplitude when it ends, which lifts its HD3 bin (doc/failures.rst entry 42).
-The row stands in signoff/pending with its best figure.
+   * - ff_low_hot
+     - -64.38
+     - -62.22
+     - 0.0437
+     - 2.16
+     - 3
 
 The spectrum of the model at tt over 1,000 tone periods (`make spectrum`,
 doc/spectrum.rst, model) is listed below and plotted in doc/spectrum.png.
@@ -461,19 +494,19 @@ DFT's numerical floor, and HD2 is taken from the transistors' mismatch run.
    * - Figure
      - Model
    * - HD3 (dBc)
-     - -58.6
+     - -57.2
    * - HD5 (dBc)
-     - -99.9
+     - -97.1
    * - HD7 (dBc)
-     - -123.9
+     - -121.4
    * - HD9 (dBc)
-     - -141.8
+     - -139.3
    * - HD2, HD4, HD6, HD8 (dBc)
-     - -141.9 or lower
+     - -142.7 or lower
    * - SFDR (dB)
-     - 58.6
+     - 57.2
    * - THD (dBc)
-     - -58.6
+     - -57.2
    * - Amplitude (mVpp)
      - 205.8
 
@@ -627,8 +660,7 @@ run of commit a0bca9f, all four caught). They are listed below.
 12. Open items
 ==============
 
-signoff/pending lists what is not met. The model's HD3 misses the
-transistors' by 34 dB at ff_hot. lock_window meets its own rows but does
+signoff/pending lists what is not met. lock_window meets its own rows but does
 not read the settled chain as settled, so it is not in the macro, lock_ok
 is tied to en, and a tone with ibias open still raises tone_valid
 (doc/failures.rst entry 45). At the crossing with resistors low and

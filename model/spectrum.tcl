@@ -18,6 +18,7 @@ if {[catch {
     lassign [harmonics::read_dump $dump] step samples
     set amplitudes [harmonics::spectrum $samples $step 100.0 9]
     set figures [harmonics::figures $amplitudes]
+    set drift [harmonics::drift [harmonics::period_amplitudes $samples $step 100.0]]
 } message]} {
     puts stderr "spectrum: $message"
     exit 1
@@ -55,8 +56,9 @@ append text "1. Model spectrum at typical\n============================\n\n"
 append text "The real-number model was run from enable at tt (1.80 V, 27 C) with its\n"
 append text "parameters taken from the block runs at tt. The harmonics come from a DFT\n"
 append text "of its last $periods tone periods, sampled every [format %.1f $step] ns, which start\n"
-append text "1.5 us after the loop is released. These are model figures, not transistor\n"
-append text "figures. They were made by \"$command\" on commit $commit.\n\n"
+append text "3.3 us after enable, about 1.4 us after the loop is released. The record's\n"
+append text "amplitude moved [format %.4f $drift] % a period over them. These are model\n"
+append text "figures, not transistor figures. They were made by \"$command\" on commit $commit.\n\n"
 append text "The model's stages are exactly symmetric and carry no mismatch or tail\n"
 append text "ripple, so its even harmonics lie at the numerical floor of the DFT. The\n"
 append text "transistor HD2 under mismatch is given by the chain bench.\n\n"

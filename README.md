@@ -58,7 +58,7 @@ a0bca9f on a clean clone (`.ci/run`, 52 minutes on 8 cores, verdict
 SIGNOFF OPEN, 37 of 38 spec items passed), with every block a schematic
 except integ and integ_out, which are extracted from their layout. The
 model's figures come from `signoff sim signoff/liftone.toml model` at each
-corner on the same commit, with clk_watch added to the bench's cells.
+corner on commit dd9e8fe, against the transistor chain's settled record.
 
 | Figure | Limit | Worst | At | Source |
 |---|---|---|---|---|
@@ -70,7 +70,7 @@ corner on the same commit, with clk_watch added to the bench's cells.
 | Enable to 5 % of final, stretch (us) | 2 | 3.30, missed | ff_hot | schematic, extracted core |
 | Supply power (mW) | 1.2 | 1.192 | tt | schematic, extracted core |
 | Power-down current (uA) | 1 | 0.517 | ff_hot | schematic, extracted core |
-| Model HD3 against transistors (dB) | 3 | 34.2, missed (1.76 at tt, 2.67 at ss_cold) | ff_hot | model, schematic, extracted core |
+| Model HD3 against transistors (dB) | 3 | 1.70 (0.62 at tt, 0.34 at ss_cold) | ff_hot | model, schematic, extracted core |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | tt | model, RTL, kit cells |
 | Routed sequencer violations, setup and hold slack (ns) | 0, 0 min | 0, 77.28, 0.198 | slow, fast | routed kit cells |
 
