@@ -170,18 +170,14 @@ proc block_deck {name {extra ""}} {
     write_deck $name "$extra[slurp [file join $root model runs $name.spice]]"
 }
 
-# The window is placed as in the macro, on vsig, vref and the detector's
-# bias gate. Its pins change here only.
+# The window's instance line, on vsig, vref and the detector's bias gate,
+# is in model/runs/lock_window.spice.
 proc window_deck {} {
     global root dir
     set level [dict get [params::read_figures [file join $dir detector.log] {detector_vref_v}] detector_vref_v]
     set body [slurp [file join $root model runs lock_window.spice]]
     if {![regsub {\n\.param detector_level = \S+} $body "\n.param detector_level = $level" body]} {
         error "no detector_level in model/runs/lock_window.spice"
-    }
-    set instance "xwindow  vdd 0 vsig vref ibdet en lock_ok lock_window"
-    if {![regsub {\nxwindow [^\n]*} $body "\n$instance" body]} {
-        error "no xwindow in model/runs/lock_window.spice"
     }
     write_deck lock_window "[kit_cells sky130_fd_sc_hd__inv_1]$body"
 }
