@@ -596,3 +596,69 @@ signoff/liftone.toml predated that block, so signoff supplied no clk_watch
 and ngspice stopped on an unknown subcircuit. clk_watch was added to the
 list. The bench then ran at tt, ss_cold and ff_hot (1.76, 2.67 and
 34.2 dB, model against schematic and extracted core).
+
+47. Model reference read before it settled
+==========================================
+
+On commit 3bbba7d at ff_hot the model bench's short chain (hold falling
+near 2 us, read from 3.3 to 3.5 us) gave -53.3 dBc of HD3, against
+-64.6 dBc from the chain bench. Its envelope was still rising, and the ramp
+counted as harmonic content. The reference now runs from enable at 0.2 us
+to 7.5 us and is read over its last ten periods, and the model is read the
+same way. The bench fails when the amplitude moves 0.2 % a period or more.
+At ff_hot the reference then gave -64.58 dBc with a drift of 0.0014 % a
+period (model bench, commit dd9e8fe, schematic and extracted core).
+
+48. Stage-1 leak from the triangle's peak-to-peak
+=================================================
+
+The slew stage's leak came out as 1e12 Ohm at tt and 35.7 kOhm at ff_hot.
+With R1 C1 near 1.3 us the peak-to-peak differs from the lossless figure by
+about 1e-4, below the run's accuracy, so R1 was noise. Stage 2's coupling
+network, about 48 kOhm of loss at 10 MHz, had also been folded into it. A
+first fix took the load as a constant capacitance and then refused the
+triangle at ff_hot, because its third harmonic (-19.04 dBc) lies above a
+sharp triangle's 1/9 and stage 2's network adds about 0.13 pF at 10 MHz but
+only 0.02 pF at 30 MHz. C1 and the leak now come from stage 1's own
+admittance at 10 MHz (model/runs/slew_load.spice), stage 2's network from
+its input admittance as a series R and C, and the edge time from the size
+of the triangle's third harmonic. The leak is then 151 kOhm at tt and
+145 kOhm at ff_hot, and the triangle's third-harmonic phase is predicted
+within 1 degree at ff_hot (model bench, schematic).
+
+49. Model third harmonic from magnitudes alone
+==============================================
+
+This follows entry 42. The stage parameters had come from the magnitudes of
+the short-circuit current at 2 and 30 MHz, and the cubic term from the size
+of the output HD3 with compression assumed, while the triangle had ideal
+corners. The short-circuit current reads the coupling corner low, because
+the pair's capacitance divides the gate: 1.2 MHz for the output stage at
+ff_hot, against 3.3 MHz from its loaded gains. The coupling corner and pole
+are now fitted so that each stage's loaded gain at 10 and 30 MHz is exact
+in both magnitudes and in the phase at 30 MHz less three times the phase at
+10 MHz, and the cubic term's sign comes from the phase of the output's third
+harmonic (compressive at every corner). With entry 48, ff_hot went from
+34.2 dB to 1.70 dB (model bench, commit dd9e8fe). Which change moved the
+figure most was not isolated. The fit can have two roots (about 3.3 and
+7.6 MHz for the output stage at ff_hot), and the bench takes the one nearer
+the short-circuit estimate.
+
+50. Model block runs stopped by the kit's model check
+=====================================================
+
+The model bench at ss_cold failed in its lock_window run with "Fatal: Pclm
+= -0.00102 is not positive" on XMC4 of lock_window (pfet_01v8, w 0.42,
+l 20) at ss and -40 C. signoff's own runs set ng_nomodcheck, while the
+model bench wrote its own .spiceinit without it. The bench now sets it too.
+The device's size bin is the real fault, and is taken up in the window's
+own entry.
+
+51. Block runs held behind the chain
+====================================
+
+The first version of the model bench that ran its block runs beside the
+chain hung. ngspice's output went to a log, so each run's pipe reached its
+end at once, and the blocking close on the chain's pipe held the event
+loop until the chain finished. The shell now stays on the pipe until
+ngspice exits and prints its pid and status.
