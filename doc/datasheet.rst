@@ -248,10 +248,11 @@ column names one. The results are listed in the table.
      - powerdown, schematic and extracted core
    * - Model HD3 against transistors (dB)
      - 3
-     - not measured
-     -
-     -
-     - model bench, see section 7
+     - 1.70
+     - ff_hot
+     - 0.34 to 1.70
+     - model bench on commit dd9e8fe, model against schematic and
+       extracted core, see section 7
    * - Tail Vds at ss_cold (V)
      - 0.2 min
      - 0.203
@@ -663,7 +664,15 @@ run of commit a0bca9f, all four caught). They are listed below.
 signoff/pending lists what is not met. lock_window meets its own rows but does
 not read the settled chain as settled, so it is not in the macro, lock_ok
 is tied to en, and a tone with ibias open still raises tone_valid
-(doc/failures.rst entry 45). At the crossing with resistors low and
+(doc/failures.rst entries 45 and 53). At the crossing with resistors low and
 capacitors high the stage tails keep 0.168 V and the supply power is
 1.48 mW. The stretch row for the amplitude within 5 % of final by 2 us is
 missed at 3.30 us.
+
+The master core's mirror pfets and stage 1's regulator device in bias_gen
+use a geometry (pfet_01v8, w 4, l 2, four fingers) that the kit's models
+reject at every corner, and the runs are made with the model check off. In
+the chain at tt the core's gate nodes sit below 0.02 V, so the master and
+stage 1 work in a state that silicon cannot reach, and every transistor
+figure of this datasheet rests on it (doc/failures.rst entry 52). The
+findings DR16 to DR22 of doc/design_review.rst are not yet worked in.

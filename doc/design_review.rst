@@ -89,11 +89,14 @@ the run or test that covers it. Runs are schematic unless named otherwise.
      - A counted tone_valid stays high over an absent tone.
      - moderate
      - Missing-edge detector and a window comparator on vsig against vref.
-     - Not built yet, listed in signoff/pending.
+     - clk_watch is in the macro, with its own bench and rows, and make dr8
+       shows tone_valid falling when the clock stops. lock_window is not
+       in the macro yet (DR14), listed in signoff/pending.
    * - DR9
      - The sign-off run takes about 30 minutes, not 15.
      - moderate
-     - Short model run from the preset, faults on short benches.
+     - Faults on short benches. The model's short reference run was later
+       replaced by a settled one run beside the block runs (DR15).
      - The time of each CI run.
    * - R1
      - Bootstrapped switches have no stored charge when enable rises after a
@@ -204,8 +207,13 @@ in signoff/pending.
        rises. Its bench found the thresholds in DC near 0.35 V, while the
        chain holds vsig and vref near 0.51 V.
      - serious
-     - @DR14_FIX@
-     - @DR14_COVER@
+     - Not made in the macro yet. A trial biased the window within the
+       precharge and held tone_valid low with ibias open at tt, but widened
+       the thresholds to -8.1 and +8.7 mV at ss_cold (doc/failures.rst
+       entry 53).
+     - Listed in signoff/pending (missing_edge_detector). The
+       lock_window bench from enable, the chain with the window in and
+       make dr8 at the three corners, once it is in.
    * - DR15
      - The model is compared with a transistor record that has not
        settled. At ff_hot the 1.5 us reference gives -53.3 dBc of HD3
@@ -213,8 +221,19 @@ in signoff/pending.
        -87.5 dBc. The slew stage's loss reads 1e12 Ohm at tt and
        35.7 kOhm at ff_hot.
      - serious
-     - @DR15_FIX@
-     - @DR15_COVER@
+     - The reference chain runs 7.5 us and both records are read over
+       their last ten periods, refused when the amplitude moves 0.2 % a
+       period or more. Block runs go in parallel with the reference. Each
+       stage's parameters come from its complex gain at 10 and 30 MHz and
+       the phase of its third harmonic, stage 1 from its own admittance
+       with stage 2 as load, and every parameter is checked against a
+       physical range.
+     - model_hd3 at tt, ss_cold and ff_hot (0.62, 0.34 and 1.70 dB,
+       model bench on commit dd9e8fe), the same bench at the crossing
+       ff_low_hot (2.16 dB), and the drift and range tests of
+       tests/run.tcl. The reference's HD3 at ff_hot (-64.58 dBc) matches
+       the chain bench's -64.6 dBc; the comparison at tt and ss_cold is
+       not recorded.
    * - DR16
      - The trim runs out at ss, 1.71 V, 85 C with res_high_po and the MIM
        high. The tone settles toward 162.5 mVpp and tone_valid rises with

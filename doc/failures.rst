@@ -662,3 +662,53 @@ chain hung. ngspice's output went to a log, so each run's pipe reached its
 end at once, and the blocking close on the chain's pipe held the event
 loop until the chain finished. The shell now stays on the pipe until
 ngspice exits and prints its pid and status.
+
+52. Master core pfets in a broken model bin
+===========================================
+
+The kit's continuous models, which every bench uses, reject the pfet_01v8
+geometry w 4, l 2, nf 4 (1 um fingers) at every corner with "Vsat at
+current temperature is not positive", and signoff runs ngspice with the
+model check off, so the runs went on. A diode of that geometry carrying
+5 uA at tt stands at a Vsg of 1.83 V, against 1.28 V for w 4, l 2 in one
+finger and a Vsg near 1.1 V for the other pfet geometries of the macro at
+the same density (single-device runs on the tt, ss_cold and ff_hot model
+sets). bias_gen uses it for the master core's mirror (XMQ1, XMQ2) and the
+stage-1 regulator's device (XMX). In the chain at tt (commit 3bbba7d, bench
+stopped at 2.5 us) the core's gate nodes vgp and vgn sat at 0.013 V and
+-0.84 V and the regulator node vx at -0.69 V, so the master and stage 1
+worked in a state that no silicon can reach. The master's tail of 32.4 uA
+at tt rests on that state. With the three devices changed to one 4/2 finger, in
+a trial that is not kept, the master bench at tt gave 47.3 uA, outside the
+project's master_tail row of 20 to 45 uA, and stage 1 33.2 uA against 27.8 uA.
+The chain at tt still met its rows (205.5 mVpp, -57.4 dBc, tone_valid at
+4.40 us with 0.22 % error, 1.164 mW), but the preset landed 146 % above final.
+The core's resistor, stage 1's capacitor and the preset must be
+recentred for the real device before the change can land, and every figure
+recorded so far was made on the broken bin. A scan of every MOSFET geometry
+in ip/ as a diode at 1 uA per square found no other device outside 0.3 to
+1.5 V of Vgs at the three corners. The kit's check also rejects w 0.42,
+l 20 at ss_cold (Pclm negative), whose diode voltage is normal, and w 4,
+l 1, nf 2 nfets (Dsub negative, integ's CMFB tail), whose diode voltage
+matches a single 4/1 finger within 5 mV.
+
+53. Window biased within the precharge, not yet at every corner
+================================================================
+
+A trial that is not kept gave lock_window a start-up path while pre is
+high (a copy four times larger on the tail gate), cut its filter
+capacitors to 0.5 and 0.25 pF, and bounded the swing of its mirror outputs
+with small diodes, so that the window no longer takes over 10 us to bias
+up (DR14). With it in the macro and lock_ok driving the sequencer, the
+chain variants at tt (make dr8, schematic with integ and integ_out
+extracted) kept tone_valid at 4.7 nV with ibias open, and with the clock
+stopped it fell 0.26 us after the last edge and rose again 4.41 us after
+the clock returned, 0.17 % from final. The window's own bench, run from
+enable on the macro's detector, ladder, bias and sequencer, then gave
+thresholds of -4.1 and +4.7 mV at tt but -8.1 and +8.7 mV at ss_cold,
+outside the lock_window_low and lock_window_high rows, and its response
+time was not yet printed. The chain was not run at ss_cold and ff_hot with
+the window in. The block stays out of the macro, lock_ok stays tied to en,
+and the width of the window at ss_cold is the next thing to trace. Two of
+the trial's pfets and four of its nfets were w 0.42, l 20, a geometry that
+the kit's models reject at ss_cold (Pclm negative).
