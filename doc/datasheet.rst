@@ -167,9 +167,11 @@ and -40 C with typical passives, ff at 1.71 V and 85 C, ff at 1.89 V and
 4. Results
 ==========
 
-The figures below come from the sign-off run of commit a0bca9f on a clean
-clone (`.ci/run`, which runs `signoff run signoff/liftone.toml`, 52 minutes
-on 8 cores, verdict SIGNOFF OPEN with 37 of 38 spec items passed). Every
+The figures below come from the sign-off run of commit a90d465 on a clean
+clone (`.ci/run`, which runs `signoff run signoff/liftone.toml`, 42 minutes
+on 8 cores, verdict SIGNOFF PASS with 38 of 38 spec items passed). Its
+netlists in ip/ differ from those of commit a0bca9f only by wire loads in
+clk_watch and a comment, and that sign-off gave the same figures, and section 12 states the model fault that they all rest on. Every
 block is a schematic with junction areas and estimated wire loads, except
 integ, integ_out and the bootsw inside them, which are extracted from their
 layout with capacitance only; signoff's verdict lines call these runs

@@ -695,20 +695,39 @@ matches a single 4/1 finger within 5 mV.
 53. Window biased within the precharge, not yet at every corner
 ================================================================
 
-A trial that is not kept gave lock_window a start-up path while pre is
-high (a copy four times larger on the tail gate), cut its filter
-capacitors to 0.5 and 0.25 pF, and bounded the swing of its mirror outputs
-with small diodes, so that the window no longer takes over 10 us to bias
-up (DR14). With it in the macro and lock_ok driving the sequencer, the
-chain variants at tt (make dr8, schematic with integ and integ_out
-extracted) kept tone_valid at 4.7 nV with ibias open, and with the clock
-stopped it fell 0.26 us after the last edge and rose again 4.41 us after
-the clock returned, 0.17 % from final. The window's own bench, run from
-enable on the macro's detector, ladder, bias and sequencer, then gave
-thresholds of -4.1 and +4.7 mV at tt but -8.1 and +8.7 mV at ss_cold,
-outside the lock_window_low and lock_window_high rows, and its response
-time was not yet printed. The chain was not run at ss_cold and ff_hot with
-the window in. The block stays out of the macro, lock_ok stays tied to en,
-and the width of the window at ss_cold is the next thing to trace. Two of
-the trial's pfets and four of its nfets were w 0.42, l 20, a geometry that
-the kit's models reject at ss_cold (Pclm negative).
+A trial that is not kept put lock_window (pins vdd vss vsig vref ibn en
+pre preb lock_ok) in the macro with lock_ok driving the sequencer. Its tail
+gate lost the 2 pF and a 0.5 uA copy pulled it to its operating point
+while pre was high. The input filters became 50 kOhm and 0.5 pF, because
+the 500 um2 pair gates add 3 to 8 pF a side and the old 300 kOhm made the
+inputs lag by about 1 us. While pre was high the diode loads were held on
+a copy from the tail gate, since the channel charge of the pairs had pulled
+them to about -0.3 V and the starved side took 3 to 4 us to recover.
+
+With ibias open the chain variant at tt kept tone_valid at 4.7 nV, and with
+the clock stopped tone_valid fell 0.26 us after the last edge and rose
+again 4.41 us after the clock returned, 0.17 % from final (make dr8,
+schematic with integ and integ_out extracted). The chain met its rows at
+tt and ff_hot, but at ss_cold tone_valid rose at 5.90 us, against the
+5 us of wake_time. The window's bench from enable, on the macro's own
+detector, ladder, bias, loop and kit-cell sequencer, gave thresholds of
+-4.1 and +4.7 mV at tt and ff_hot and -8.1 and +8.7 mV at ss_cold, and
+lock_ok did not follow a step of the tone back into the window within the
+record at any corner. Three second stages were tried: the block's own
+(over 10 us to bias up), a narrow 0.5/15 device that never tripped within
+10 mV, and a 2/10 device with the results above. The second stage trips on
+the mirror output alone, whose gain over the diode node is only about 5,
+so the thresholds rest on its current ratio against the tail copy, which
+moves with channel length and temperature. A second stage that compares
+the two mirror nodes differentially, or a preamplifier of bounded swing,
+is the next step. The block stays out of the macro and lock_ok stays tied
+to en.
+
+Four nfet_01v8 diodes of w 0.42, l 20 in the trial stopped the chain's
+operating point from converging at ss_cold, and w 0.5 cured it. The
+chain's operating point at ss_cold already fails every stepping method
+without the window and is found only by the transient operating point.
+Through the precharge and hold the trial's bench also showed vsig and vref
+60 to 120 mV apart and 0.2 to 0.3 V above their final level, settling
+about 1 us after hold falls, because the detector's gates follow refcm,
+which takes about 2 us to recover.
