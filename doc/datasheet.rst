@@ -171,7 +171,8 @@ The figures below come from the sign-off run of commit a90d465 on a clean
 clone (`.ci/run`, which runs `signoff run signoff/liftone.toml`, 42 minutes
 on 8 cores, verdict SIGNOFF PASS with 38 of 38 spec items passed). Its
 netlists in ip/ differ from those of commit a0bca9f only by wire loads in
-clk_watch and a comment, and that sign-off gave the same figures, and section 12 states the model fault that they all rest on. Every
+clk_watch and a comment, and that sign-off gave the same figures. Section
+12 states the model fault that they all rest on. Every
 block is a schematic with junction areas and estimated wire loads, except
 integ, integ_out and the bootsw inside them, which are extracted from their
 layout with capacitance only; signoff's verdict lines call these runs
@@ -484,6 +485,13 @@ ff_low_hot --samples 0`).
      - 0.0437
      - 2.16
      - 3
+
+The model bench's reference agrees with the chain bench, which reads the
+same record with ngspice's fourier. In the sign-off run of commit a90d465
+(schematic and extracted core) the two gave -57.86 and -57.87 dBc at tt,
+-56.28 and -56.28 dBc at ss_cold, and -64.58 and -64.60 dBc at ff_hot,
+within 0.02 dB, and the model bench gave 0.62, 0.34 and 1.70 dB of HD3
+difference, as on commit dd9e8fe.
 
 The spectrum of the model at tt over 1,000 tone periods (`make spectrum`,
 doc/spectrum.rst, model) is listed below and plotted in doc/spectrum.png.

@@ -231,9 +231,9 @@ in signoff/pending.
      - model_hd3 at tt, ss_cold and ff_hot (0.62, 0.34 and 1.70 dB,
        model bench on commit dd9e8fe), the same bench at the crossing
        ff_low_hot (2.16 dB), and the drift and range tests of
-       tests/run.tcl. The reference's HD3 at ff_hot (-64.58 dBc) matches
-       the chain bench's -64.6 dBc; the comparison at tt and ss_cold is
-       not recorded.
+       tests/run.tcl. The reference's HD3 matches the chain bench's within
+       0.02 dB at the three corners (sign-off of commit a90d465, datasheet
+       section 7).
    * - DR16
      - The trim runs out at ss, 1.71 V, 85 C with res_high_po and the MIM
        high. The tone settles toward 162.5 mVpp and tone_valid rises with

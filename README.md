@@ -54,13 +54,14 @@ ip/, and the sequencer is SystemVerilog in rtl/.
 
 doc/datasheet.rst gives every figure with its limit, corner, run and
 netlist. The main figures below come from the sign-off run of commit
-a90d465 on a clean clone (`.ci/run`, 42 minutes on 8 cores, verdict
-SIGNOFF PASS with 38 of 38 spec items and the three faults caught), with
-every block a schematic except integ and integ_out, which are extracted
-from their layout. The netlists in ip/ differ from those of commit a0bca9f
-only by wire loads in clk_watch and a comment, and its sign-off gave the same figures. Every transistor figure rests on a master
-core whose pfets sit in a model geometry that the kit rejects (doc/failures.rst
-entry 52), and signoff/pending lists what is not built or not met.
+a90d465 on a clean clone (`.ci/run`, 42 minutes on 8 cores, verdict SIGNOFF
+PASS with 38 of 38 spec items and the three faults caught), with every
+block a schematic except integ and integ_out, which are extracted from
+their layout. The netlists in ip/ differ from those of commit a0bca9f only
+by wire loads in clk_watch and a comment, and its sign-off gave the same
+figures. Every transistor figure rests on a master core whose pfets sit in
+a model geometry that the kit rejects (doc/failures.rst entry 52), and
+signoff/pending lists what is not built or not met.
 
 | Figure | Limit | Worst | At | Source |
 |---|---|---|---|---|
