@@ -62,21 +62,28 @@ mismatch: all
 	    "make mismatch ($(MISMATCH_SAMPLES) samples)" "$(MISMATCH_NETLIST)" \
 	    doc/mismatch.rst $(SIGNOFF_CONFIG) signoff/liftone.limits.toml
 
-# Block benches and the chain at each crossing, one signoff sim a corner
+# Block benches and the chain at the five crossings in use, and the chain
+# alone at every crossing of the trim grid (names starting with grid_), one
+# signoff sim a corner and one core a run.
 CROSSINGS_CONFIG  := bench/crossings.toml
-CROSSINGS         := $(shell awk '/^\[\[/ {corner = ($$1 == "[[corner]]")} \
+CROSSINGS_ALL     := $(shell awk '/^\[\[/ {corner = ($$1 == "[[corner]]")} \
                          corner && $$1 == "name" {gsub(/"/, "", $$3); print $$3}' $(CROSSINGS_CONFIG))
+CROSSINGS         := $(filter-out grid_%,$(CROSSINGS_ALL))
+CROSSINGS_GRID    := $(filter grid_%,$(CROSSINGS_ALL))
 CROSSINGS_BENCHES := stage cmfb master loop startup clk_watch lock_window chain
+CROSSINGS_COMMIT   = $(shell git describe --always --dirty)
 
-crossings: $(CROSSINGS:%=build/crossings/%.log)
-	tclsh bench/crossings.tcl build/crossings "make crossings" doc/crossings.rst $(CROSSINGS)
+crossings: all
+	$(MAKE) -j $(CORES) $(CROSSINGS:%=build/crossings/%.log) $(CROSSINGS_GRID:%=build/crossings/%.log)
+	tclsh bench/crossings.tcl build/crossings "make crossings on commit $(CROSSINGS_COMMIT)" \
+	    doc/crossings.rst $(CROSSINGS) -- $(CROSSINGS_GRID)
 
 # signoff sim exits 1 when a row misses, which a crossing is run to record.
 # bench/crossings.tcl fails on a bench that printed an error or no figure.
-build/crossings/%.log: all
+build/crossings/%.log:
 	@mkdir -p build/crossings
-	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $* --samples 0 \
-	    -j 2 --out build/crossings/$* > $@.part 2>&1 || true
+	signoff sim $(CROSSINGS_CONFIG) $(if $(filter grid_%,$*),chain,$(CROSSINGS_BENCHES)) \
+	    --corner $* --samples 0 --out build/crossings/$* > $@.part 2>&1 || true
 	mv $@.part $@
 
 # Output noise of stages 2 to 7, a .noise estimate at the operating point

@@ -19,14 +19,16 @@ ven    en     0 pwl(0 0 0.2u 0 0.21u {vdd})
 .save v(xdut.o6p) v(xdut.o6n) v(xdut.pre) v(xdut.hold)
 .save v(xdut.x1.tail) v(xdut.x2.tail) v(xdut.x3.tail) v(xdut.x4.tail)
 .save v(xdut.x5.tail) v(xdut.x6.tail) v(xdut.x7.tail)
-.tran 0.2n 7.5u 0 0.5n
+.save @m.xdut.xloop.xmsteer.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xloop.xmdump.msky130_fd_pr__pfet_01v8[id]
+.tran 0.2n 9u 0 0.5n
 
 .control
 set num_threads=1
-set record_end = 7.5e-6
+set record_end = 9e-6
 set grid_step = 0.2e-9
 set window_start = 0
-set window_end = 7.5e-6
+set window_end = 9e-6
 run
 
 * Stage-7 input swing while the loop is held, after the precharge ends
@@ -44,10 +46,24 @@ if t_pre_fall > 0 & t_hold_fall > t_pre_fall
 end
 set hold_fall = "$&t_hold_fall"
 
+* Trim position at lock, the share of itrim that the steering pair sends
+* into the summing node over the last microsecond, 0 at the bottom of the
+* range and 1 at the top
+let steer_a = -1
+let dump_a  = -1
+meas tran steer_a avg @m.xdut.xloop.xmsteer.msky130_fd_pr__pfet_01v8[id] from=8u to=9u
+meas tran dump_a  avg @m.xdut.xloop.xmdump.msky130_fd_pr__pfet_01v8[id]  from=8u to=9u
+if abs(steer_a) + abs(dump_a) > 0
+  let trim_position = abs(steer_a)/(abs(steer_a) + abs(dump_a))
+  echo "trim_position = $&trim_position"
+else
+  echo "chain: no current in the trim steering pair"
+end
+
 * Tail headroom of every stage, one line each, over the last microsecond
 foreach tail xdut.x1.tail xdut.x2.tail xdut.x3.tail xdut.x4.tail xdut.x5.tail xdut.x6.tail xdut.x7.tail
   let tail_vds = -1
-  meas tran tail_vds avg v($tail) from=6.5u to=7.5u
+  meas tran tail_vds avg v($tail) from=8u to=9u
   if tail_vds < 0
     echo "chain: no voltage at $tail"
   else

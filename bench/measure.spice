@@ -45,6 +45,7 @@ else
   echo "hd2_dbc = $&hd2_dbc"
   echo "hd3_dbc = $&hd3_dbc"
   echo "power_mw = $&power_mw"
+  echo "drift_pct = $&drift_pct"
   if t_enable < 0
     echo "measure: no rising enable in the record"
   else

@@ -273,6 +273,12 @@ expect_summary crossings.swapped crossings.tcl \
     crossings_corners     2
     crossings_missed_rows 2
 } {}
+# The same corners with the second in the grid, summary line only
+expect_summary crossings.grid crossings.tcl \
+    [list [file join $cases crossings good] test [file join $work crossings.grid.rst] hot -- cold] {
+    crossings_corners     2
+    crossings_missed_rows 2
+} {}
 foreach {case says} {
     truncated {the run did not finish}
     error     {SIGNOFF ERROR}
