@@ -1,10 +1,12 @@
 liftone integ_out gain bench
 * ============================================================================
-*  integ_out_gain.spice      drawn integ_out gain into the receiver load
+*  integ_out_gain.spice      drawn integ_out gain into the chain's load
 * ============================================================================
 
 .include ip/bootsw.spice
 .include ip/integ_out.spice
+.include ip/ref_ladder.spice
+.include ip/rms_det.spice
 
 * ----------------------------------------------------------------------------
 *  Supply, common mode and tail reference
@@ -19,8 +21,11 @@ vprebon  prebon  0 {vdd}
 ven      en      0 {vdd}
 
 * ----------------------------------------------------------------------------
-*  Stage under test and the receiver load
+*  Stage under test, receiver load, detector and ladder
 * ----------------------------------------------------------------------------
+* The detector's coupling network hangs on the outputs as in the chain,
+* with its bias and the ladder's taps, and its switches released as after
+* hold falls.
 vinp     inp     vcm dc 0 ac 0.5
 vinn     inn     vcm dc 0 ac 0.5 180
 
@@ -28,6 +33,10 @@ xstage   vdd 0 inp inn vcm outp outn it7 vcm preoff prebon en  integ_out
 rload    outp    outn 10k
 cloadp   outp    0 1p
 cloadn   outn    0 1p
+
+iibdet   vdd     ibdet 2u
+xladder  vdd 0 en refp refn refcm vsc                                        ref_ladder
+xdet     vdd 0 outp outn refp refn refcm ibdet vsig vref preoff prebon preoff prebon rms_det
 
 * ----------------------------------------------------------------------------
 *  Gain at 10 MHz

@@ -47,8 +47,10 @@ XCV1  vcm   vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15                            
 * ----------------------------------------------------------------------------
 * Constant-gm core at the linear pairs' current density (1/2 against their
 * 2/1 at a quarter of their current). Its resistor is the switched pair plus
-* a res_high_po that carries about half of the drop, so the tails also follow
-* the sheet resistance of the stage loads, which sets their gain at the tone.
+* a res_high_po that carries about a third of the drop, so the tails also
+* follow the sheet resistance of the stage loads, which sets their gain at
+* the tone. A larger res_high_po share lifts the preset at ff_hot and lowers
+* it at ss_cold, both against tt, and this split puts the two together.
 XMM1  vgn   vgn   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMM2A vgp   vgn   src  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ four of M1
 XMM2B vgp   vgn   src  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,15 +58,15 @@ XMM2C vgp   vgn   src  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.
 XMM2D vgp   vgn   src  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQ1  vgn   vgp   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 XMQ2  vgp   vgp   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-XRdeg src   sc    vss sky130_fd_pr__res_high_po w=0.35 l=15                                  $ 15.9 kOhm
+XRdeg src   sc    vss sky130_fd_pr__res_high_po w=0.35 l=12.5                                $ 13.3 kOhm
 * The gate node must hold more charge than the source node, or the core
 * latches at high frequency where the capacitors short the resistor. Above
 * that it only slows the settling from the preset, so it is kept near 1 pF.
 XCgp  vdd   vgp   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                      $ 1 pF
 
 * Two capacitors on alternate phases, each reset to vss while the other works
-XCsa  sca   vss   sky130_fd_pr__cap_mim_m3_1 w=35 l=35                                      $ 2.5 pF, about 13 kOhm as a pair at 10 MHz
-XCsb  scb   vss   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCsa  sca   vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                      $ 2.05 pF, about 16 kOhm as a pair at 10 MHz
+XCsb  scb   vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XSA1  sc    phi1  sca  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSA2  sca   phi2  vss  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSB1  sc    phi2  scb  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -150,10 +152,10 @@ XMOB  vo     vsc  otail vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 XMOL  oleft  oleft vss  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOR  vo     oleft vss  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCO   vdd    vo   sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                      $ 3.2 pF, dominant pole
-XMX   vx     vo   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74   $ 4 uA, density of the core pfet
-XMI1  it1    vo   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16   $ 2 uA to stage 1
-XC1A  s1a    vss  sky130_fd_pr__cap_mim_m3_1 w=31.9 l=31.9                                  $ 2.05 pF, triangle sized for the chain with the detector as its load
-XC1B  s1b    vss  sky130_fd_pr__cap_mim_m3_1 w=31.9 l=31.9
+XMX   vx     vo   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74   $ 15 uA at tt, density of the core pfet
+XMI1  it1    vo   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16   $ half of it to stage 1
+XC1A  s1a    vss  sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3                                  $ 2.2 pF, preset within 10 % of final with the detector as load
+XC1B  s1b    vss  sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3
 XCX   vx     vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                      $ 1 pF, holds vx between dumps
 XS1A1 vx     phi1 s1a  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1A2 s1a    phi2 vss  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

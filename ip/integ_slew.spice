@@ -25,28 +25,30 @@ XM2   outp  inn   tail vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd
 * ----------------------------------------------------------------------------
 *  Loads and common-mode feedback
 * ----------------------------------------------------------------------------
-XML1  outn  vload vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2x the CMFB diode in its own finger width
-XML2  outp  vload vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMLD  vload vload vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58  ps=4.58    $ 2 uA at balance
-XMCA  vdum  cmout ctail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ sense side, rising cmout cuts the loads
-XMLA  vdum  vdum  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58  ps=4.58    $ matches the drain of XMCB, no offset
+* The loads run near 1 uA per um. At ss_cold, narrower loads need more Vsg
+* than the CMFB can give, cm1 falls and takes stage 2's tail into triode.
+XML1  outn  vload vdd  vdd  sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9  pd=18.32 ps=22.9  $ 2x the CMFB diode in its own finger width
+XML2  outp  vload vdd  vdd  sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9  pd=18.32 ps=22.9
+XMLD  vload vload vdd  vdd  sky130_fd_pr__pfet_01v8 w=8  l=1 nf=4 ad=1.16 as=1.74 pd=9.16  ps=13.74
+XMCA  vdum  cmout ctail vss sky130_fd_pr__nfet_01v8 w=2  l=0.5      ad=0.58 as=0.58 pd=4.58  ps=4.58   $ sense side, rising cmout cuts the loads
+XMLA  vdum  vdum  vdd  vdd  sky130_fd_pr__pfet_01v8 w=8  l=1 nf=4 ad=1.16 as=1.74 pd=9.16  ps=13.74  $ matches the drain of XMCB, no offset
 XMCB  vload vcm   ctail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
-* Sense resistors, 200 kOhm a side, keep R*C1 at 1.3 us so the ramp stays straight.
+* Sense resistors, 200 kOhm a side, keep R*C1 at 1 us so the ramp stays straight.
 XRS1  outp  cmout vss sky130_fd_pr__res_high_po w=0.35 l=215
 XRS2  outn  cmout vss sky130_fd_pr__res_high_po w=0.35 l=215
 
 * ----------------------------------------------------------------------------
-*  C1, 6.7 pF a side
+*  C1, 5 pF a side
 * ----------------------------------------------------------------------------
+* Three units a side. With four, stage 1 and its regulator took a third
+* more current for the same triangle.
 XC1P1 outp vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XC1P2 outp vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XC1P3 outp vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-XC1P4 outp vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XC1N1 outn vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XC1N2 outn vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XC1N3 outn vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-XC1N4 outn vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * ----------------------------------------------------------------------------
 *  Wire loads
