@@ -171,8 +171,11 @@ The figures below come from the sign-off run of commit a90d465 on a clean
 clone (`.ci/run`, which runs `signoff run signoff/liftone.toml`, 42 minutes
 on 8 cores, verdict SIGNOFF PASS with 38 of 38 spec items passed). Its
 netlists in ip/ differ from those of commit a0bca9f only by wire loads in
-clk_watch and a comment, and that sign-off gave the same figures. Section
-12 states the model fault that they all rest on. Every
+clk_watch and a comment, and that sign-off gave the same figures. Rows whose
+source names commit 7226e8a come instead from single runs of that commit
+(`signoff sim signoff/liftone.toml BENCH --corner C --samples 0` at each
+corner), which recentred the master and stage 1 and counts the sequencer's
+kit cells in the supply power. Every
 block is a schematic with junction areas and estimated wire loads, except
 integ, integ_out and the bootsw inside them, which are extracted from their
 layout with capacitance only; signoff's verdict lines call these runs
@@ -191,22 +194,22 @@ column names one. The results are listed in the table.
      - Source
    * - Amplitude (mVpp)
      - 170 to 230
-     - 210.2
+     - 210.5
      - ff_hot
-     - 196.0 to 210.2
-     - chain, schematic and extracted core
+     - 196.1 to 210.5
+     - chain on commit 7226e8a, schematic and extracted core
    * - HD3 (dBc)
      - -40
-     - -56.3
+     - -55.2
      - ss_cold
-     - -64.6 to -56.3
-     - chain, schematic and extracted core
+     - -68.9 to -55.2
+     - chain on commit 7226e8a, schematic and extracted core
    * - HD3 at tt, stretch (dBc)
      - -48
-     - -57.9
+     - -56.9
      - tt
      -
-     - chain, schematic and extracted core
+     - chain on commit 7226e8a, schematic and extracted core
    * - HD2, worst of 20 mismatch samples (dBc)
      - -45
      - -64.4
@@ -227,22 +230,23 @@ column names one. The results are listed in the table.
      - chain, schematic and extracted core
    * - Amplitude error at tone_valid (%)
      - 5
-     - 0.85
-     - ff_hot
-     - 0.04 to 0.85
-     - chain, schematic and extracted core
+     - 0.27
+     - tt
+     - 0.14 to 0.27
+     - chain on commit 7226e8a, schematic and extracted core
    * - Enable to 5 % of final, stretch (us)
      - 2
-     - 3.30, missed
-     - ff_hot
-     - 2.50 to 3.30
-     - chain, schematic and extracted core
+     - 2.70, missed
+     - tt
+     - 2.40 to 2.70
+     - chain on commit 7226e8a, schematic and extracted core
    * - Supply power (mW)
      - 1.2
-     - 1.192
+     - 1.107
      - tt
      -
-     - chain, schematic and extracted core
+     - chain on commit 7226e8a with the sequencer's kit cells, schematic
+       and extracted core
    * - Power-down current (uA)
      - 1
      - 0.517
@@ -258,10 +262,10 @@ column names one. The results are listed in the table.
        extracted core, see section 7
    * - Tail Vds at ss_cold (V)
      - 0.2 min
-     - 0.203
+     - 0.269
      - ss_cold
      -
-     - chain, schematic and extracted core
+     - chain on commit 7226e8a, schematic and extracted core
    * - CMFB phase margin, worst OTA (deg)
      - 60 min
      - 66.3
@@ -294,22 +298,22 @@ column names one. The results are listed in the table.
      - stage, extracted
    * - Master ripple at 10 and 20 MHz (%)
      - 0.8, 1.8
-     - 0.039, 0.180
+     - 0.052, 0.218
      -
      -
-     - master, schematic
+     - master on commit 7226e8a, schematic
    * - Master within 1 % of final (us)
      - 1.0
-     - 0.8
+     - 0.7
      - ss_cold
-     - 0.3 to 0.8
-     - master, schematic
+     - 0.3 to 0.7
+     - master on commit 7226e8a, schematic
    * - Master tail at mid-trim (uA)
      - 20 to 45
-     - 24.9
+     - 25.6
      - ss_cold
-     - 24.9 to 37.1
-     - master, schematic
+     - 25.6 to 35.7
+     - master on commit 7226e8a, schematic
    * - Op-amp input and tail headroom (V)
      - 0.1 min
      - 0.203, 0.176
@@ -404,7 +408,8 @@ macro still raises tone_valid, because lock_window is not yet in the macro
 6. Power and power-down
 =======================
 
-The macro draws 1.192 mW from its supply at tt with the tone running, and
+The macro draws 1.107 mW from its supply at tt with the tone running and
+the sequencer's kit cells counted (chain bench on commit 7226e8a), and
 0.517 uA at ff_hot with en low, bias pin excluded and the sequencer's kit
 cells included (sign-off run of commit a0bca9f). With en low every bias is
 off, the ladder is open and the sequencer is held in reset. clk_watch draws
@@ -635,7 +640,7 @@ value. The tails therefore come from a constant-gm master whose resistor is
 a switched MIM capacitor clocked by the input, so gm tracks f times C and
 each stage's gain at the tone rests on a capacitor ratio. Two switched
 capacitors on alternate phases and a filter near 1.5 MHz keep the tail
-ripple under 0.2 %, and the loop only trims the master over 0.7 to 1.4.
+ripple under 0.25 %, and the loop only trims the master over 0.7 to 1.4.
 Stage 1's slew current has its own switched capacitor, with its voltage
 from the ladder, so the triangle rests on a capacitor ratio and the supply.
 
@@ -676,13 +681,11 @@ not read the settled chain as settled, so it is not in the macro, lock_ok
 is tied to en, and a tone with ibias open still raises tone_valid
 (doc/failures.rst entries 45 and 53). At the crossing with resistors low and
 capacitors high the stage tails keep 0.168 V and the supply power is
-1.48 mW. The stretch row for the amplitude within 5 % of final by 2 us is
-missed at 3.30 us.
+1.48 mW (commit cb53871). The stretch row for the amplitude within 5 % of
+final by 2 us is missed at 2.70 us at tt (chain bench on commit 7226e8a).
 
-The master core's mirror pfets and stage 1's regulator device in bias_gen
-use a geometry (pfet_01v8, w 4, l 2, four fingers) that the kit's models
-reject at every corner, and the runs are made with the model check off. In
-the chain at tt the core's gate nodes sit below 0.02 V, so the master and
-stage 1 work in a state that silicon cannot reach, and every transistor
-figure of this datasheet rests on it (doc/failures.rst entry 52). The
-findings DR16 to DR22 of doc/design_review.rst are not yet worked in.
+The output stage's gain with the detector and ladder on its outputs is
+2.70 at tt and 2.54 at ff_hot, under its 2.97 minimum (integ_out_gain
+bench on commit 7226e8a, extracted), and the chain's preset is recentred at
+stage 1 instead. The findings DR16, DR18, DR21 and DR22 of
+doc/design_review.rst are not yet worked in.

@@ -249,9 +249,12 @@ in signoff/pending.
      - Power (1.192 mW against 1.2 mW at tt) and tail headroom (0.2025 V
        against 0.2 V at ss_cold) have about 1 % margin.
      - moderate
-     - Not made yet. At least 5 % margin on every binding row.
-     - Listed in signoff/pending. power and tail_headroom in sign-off, with
-       the margin in the datasheet's results table.
+     - Made on commit 7226e8a. Stage 1 and its regulator take a quarter
+       less current for the same triangle, and wider stage-1 loads hold
+       stage 2's input common mode: 1.107 mW at tt with the sequencer in
+       (7.8 % margin) and 0.269 V at ss_cold (34 %), chain bench.
+     - power and tail_headroom in sign-off, with the margin in the
+       datasheet's results table.
    * - DR18
      - Mismatch sample 17 at tt raises tone_valid with the tone 5.05 % from
        final, and no row judges the samples' flag error.
@@ -266,18 +269,20 @@ in signoff/pending.
        output stage, so the chain runs about 20 % under its design gain
        and the preset leaves the tone 24 to 54 % low.
      - serious
-     - Not made yet. The gain bench is to load the stage with the
-       detector's coupling network and the ladder, and C3 or C1 is to be
-       recentred.
-     - Listed in signoff/pending. integ_out_gain on the loaded bench and
-       a project row on preset_error_pct.
+     - Made on commit 7226e8a. The gain bench loads the stage with the
+       detector's coupling network, its bias and the ladder, where it gives
+       2.70 at tt, 2.98 at ss_cold and 2.54 at ff_hot. The master's
+       resistor split and stage 1's regulator capacitor put the preset at
+       +6.6, -6.3 and -4.7 % of final (chain bench).
+     - integ_out_gain on the loaded bench, listed in signoff/pending at tt
+       and ff_hot, and the project row preset_error.
    * - DR20
      - The power row leaves out the sequencer, which runs in Icarus and
        draws nothing in the chain bench.
      - moderate
-     - Not made yet. The power figure is to include the sequencer's
-       current from its kit-cell netlist.
-     - Listed in signoff/pending. power at tt.
+     - Made on commit 7226e8a. A kit-cell copy of the sequencer on the
+       macro's clk net adds about 3.5 uW at tt to the chain's power figure.
+     - power at tt.
    * - DR21
      - In power-down two pfets tie outp and outn to vdd, which loads a
        receiver whose termination has a common-mode path.

@@ -666,31 +666,39 @@ ngspice exits and prints its pid and status.
 52. Master core pfets in a broken model bin
 ===========================================
 
-The kit's continuous models, which every bench uses, reject the pfet_01v8
-geometry w 4, l 2, nf 4 (1 um fingers) at every corner with "Vsat at
-current temperature is not positive", and signoff runs ngspice with the
-model check off, so the runs went on. A diode of that geometry carrying
-5 uA at tt stands at a Vsg of 1.83 V, against 1.28 V for w 4, l 2 in one
-finger and a Vsg near 1.1 V for the other pfet geometries of the macro at
-the same density (single-device runs on the tt, ss_cold and ff_hot model
-sets). bias_gen uses it for the master core's mirror (XMQ1, XMQ2) and the
-stage-1 regulator's device (XMX). In the chain at tt (commit 3bbba7d, bench
-stopped at 2.5 us) the core's gate nodes vgp and vgn sat at 0.013 V and
--0.84 V and the regulator node vx at -0.69 V, so the master and stage 1
-worked in a state that no silicon can reach. The master's tail of 32.4 uA
-at tt rests on that state. With the three devices changed to one 4/2 finger, in
-a trial that is not kept, the master bench at tt gave 47.3 uA, outside the
-project's master_tail row of 20 to 45 uA, and stage 1 33.2 uA against 27.8 uA.
-The chain at tt still met its rows (205.5 mVpp, -57.4 dBc, tone_valid at
-4.40 us with 0.22 % error, 1.164 mW), but the preset landed 146 % above final.
-The core's resistor, stage 1's capacitor and the preset must be
-recentred for the real device before the change can land, and every figure
-recorded so far was made on the broken bin. A scan of every MOSFET geometry
-in ip/ as a diode at 1 uA per square found no other device outside 0.3 to
-1.5 V of Vgs at the three corners. The kit's check also rejects w 0.42,
-l 20 at ss_cold (Pclm negative), whose diode voltage is normal, and w 4,
-l 1, nf 2 nfets (Dsub negative, integ's CMFB tail), whose diode voltage
-matches a single 4/1 finger within 5 mV.
+The kit's continuous models reject the pfet_01v8 geometry w 4, l 2, nf 4
+at every corner with "Vsat at current temperature is not positive" when
+ngspice runs without `set ngbehavior=hsa`. A chain run at tt made that way
+(commit 3bbba7d, stopped at 2.5 us) put the core's gates vgp and vgn at
+0.013 V and -0.84 V and the regulator node vx at -0.69 V, which was first
+read as a fault of the design on which every figure rested.
+
+The cause was the check, not the design. The kit's own spinit
+(libs.tech/ngspice/spinit) sets ngbehavior=hsa, under which ngspice picks
+the size bin from the finger width, w over nf, and signoff's .spiceinit
+sets it too. In that mode the model check accepts w 4, l 2, nf 4 at tt,
+ss_cold and ff_hot, a diode of it carrying 4 uA at tt stands at 1.193 V,
+as two w 2, nf 2 devices do, and the same chain deck run to 2.5 us puts
+vgp at 0.607 V, vgn at 0.833 V and vx at 0.366 V. The master bench gives
+the same tail to five digits with the core made of two w 2, nf 2 devices
+a side (32.438 uA at tt on commit d894928). Without hsa every multi-finger
+device of the macro is binned on its total width, so such a run is wrong
+throughout, not only in the core. The sign-off runs never rested on the
+broken bin, and XMQ1, XMQ2 and XMX keep their geometry. The trial with one
+4/2 finger gave 47.3 uA of master tail because that device stands 56 mV
+above the 1 um fingers of the shares XMSH and XMTR at the same density.
+
+Each of the 29 MOSFET geometries of bias_gen and integ_slew, the new
+stage-1 loads among them, was run as a diode at 1 uA per um with the model
+check on and ngbehavior=hsa at tt, ss_cold and ff_hot, including XMRD
+(w 80, nf 80) and XMSH and XMTR (w 3, nf 3). None is rejected, and the
+diode voltages lie between 0.48 and 1.48 V. At ss_cold and ff_hot some
+devices warn that Eta0 or Pdibl1 is negative, which the check lets pass.
+The new loads also pass without hsa. In both modes the
+check still stops on nfet_01v8 w 0.42, l 20 at ss and -40 C (Pclm not
+positive, entry 50). The nfet w 4, l 1, nf 2 of integ's CMFB tail, which
+stops the check without hsa (Dsub negative), passes with it. A geometry
+check must be run with the kit's spinit settings, ngbehavior=hsa included.
 
 53. Window biased within the precharge, not yet at every corner
 ================================================================
@@ -731,3 +739,71 @@ Through the precharge and hold the trial's bench also showed vsig and vref
 60 to 120 mV apart and 0.2 to 0.3 V above their final level, settling
 about 1 us after hold falls, because the detector's gates follow refcm,
 which takes about 2 us to recover.
+
+54. Preset far below final, and apart at ss_cold
+================================================
+
+With the loop's control at mid-trim when hold falls, the tone stood 24.2 %
+(tt), 38.5 % (ss_cold) and 25.9 % (ff_hot) below its final amplitude on
+commit d894928 (chain bench, schematic with integ and integ_out extracted),
+because C1 of the regulator had been sized for an output stage without the
+detector on it (DR19). Stage 1's triangle scales with that capacitor, but a
+larger one alone could not bring all three corners within 10 %, since
+ss_cold sat 19 % below tt. The master core's resistor was moved toward the
+switched pair (XRdeg from 15 to 12.5 um, Csa and Csb from 35 to 32 um
+squares), which keeps the master tail at 32.5 uA at tt and lowers the
+preset at ff_hot against tt by about 10 %, while ss_cold moves only about
+2 % the other way. With the stage-1 changes of entry 55 the three corners
+then lie within 14 % of each other, and the regulator capacitor of 2.2 pF
+centres them at +6.6 % (tt), -6.3 % (ss_cold) and -4.7 % (ff_hot) of final
+(chain bench on commit 7226e8a, schematic with integ and integ_out
+extracted). The project row preset_error holds them within 10 %.
+
+55. Stage 1 common mode low at ss_cold
+======================================
+
+With a larger regulator capacitor and so more stage-1 current, stage 2's
+tail fell to 0.143 V at ss_cold (chain bench on the trial of entry 54).
+Stage 1's pfet loads (w 4, l 1 in 2 um fingers, near 4 uA per um) needed
+more Vsg at ss and -40 C than the CMFB could give, its control node sat at
+0.24 V and cm1, which biases stage 2's gates, settled 160 mV below vcm. The
+same loss, 76 mV, had been there before and set the binding tail headroom
+of 0.2025 V at ss_cold. The loads are four times wider in the same
+fingers, which puts cm1 within 20 mV of vcm and stage 2's tail with the
+others (a stage-1 and stage-2 run at ss_cold). Stage 1 also runs on three
+C1 units a side instead of four, and the regulator capacitor falls to
+match, so stage 1 and its regulator take a quarter less current for the
+same triangle. The ss_cold preset came about 3 % closer to tt with it.
+
+56. Kit-cell sequencer in the chain
+===================================
+
+The chain bench runs the sequencer in Icarus through d_cosim, which draws
+no supply current (DR20). The synthesised kit-cell netlist in place of the
+model changed the wake-up. At ff_hot pre fell at 1.61 us and tone_valid
+rose 6.30 us after enable, against 1.31 and 4.40 us with the model, at
+ss_cold pre and tone_valid came two and eight cycles early, and at tt,
+with the same edges as the model, the preset read +23 % against +6 %. A
+probe at ff_hot showed the counter losing the increment that follows each
+carry, with a 0.7 ns glitch on count bit 0 at the clock edge. The
+gate-level Icarus test of the same netlist passes, so this is taken to come
+from the chain's 0.5 ns maximum step with the kit's flip-flops, and it is
+still open.
+
+The chain keeps the model and adds a kit-cell copy on the macro's clk and
+clk_ok nets, named through the instance, whose outputs drive nothing. The
+copy adds about 1.9 uA (3.5 uW) at tt. Its 483 transistors against the
+macro's 694 make the chain take about 2.2 times the CPU time (7.8 to
+8.2 min against 3.4 to 3.7 min for the same circuit without it). A copy
+clocked only from 5 us ran no faster, and one with its clock tied low was
+as slow, so the cost is the device count, not the switching.
+
+57. Output stage gain short on the detector's load
+==================================================
+
+integ_out_gain now loads the drawn stage with the detector's coupling
+network, its 2 uA bias and the ladder, as the chain does (DR19). The gain
+is 2.698 at tt, 2.977 at ss_cold and 2.542 at ff_hot against 2.97 to 3.63
+(integ_out_gain bench, extracted, commit 7226e8a), so the row misses at tt
+and ff_hot. C3 of integ_out is in the drawn cell and was left as it is, and
+the chain's preset was recentred at stage 1 instead (entry 54).

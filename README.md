@@ -59,9 +59,12 @@ PASS with 38 of 38 spec items and the three faults caught), with every
 block a schematic except integ and integ_out, which are extracted from
 their layout. The netlists in ip/ differ from those of commit a0bca9f only
 by wire loads in clk_watch and a comment, and its sign-off gave the same
-figures. Every transistor figure rests on a master core whose pfets sit in
-a model geometry that the kit rejects (doc/failures.rst entry 52), and
-signoff/pending lists what is not built or not met.
+figures. Commit 7226e8a recentred the master and stage 1 and counts the
+sequencer's kit cells in the supply power, and the datasheet gives its
+chain and master figures (1.107 mW at tt). The master core's pfets were
+once thought to sit in a model geometry that the kit rejects, but that
+came from a check run without the kit's ngbehavior=hsa (doc/failures.rst
+entry 52). signoff/pending lists what is not built or not met.
 
 | Figure | Limit | Worst | At | Source |
 |---|---|---|---|---|
