@@ -270,20 +270,20 @@ column names one. The results are listed in the table.
      - 60 min
      - 66.3
      - ff_hot
-     - 66.3 to 95.1
-     - cmfb, schematic and extracted core
+     - 66.3 to 86.8
+     - cmfb on commit 7226e8a, schematic and extracted core
    * - Loop overshoot after a reference step (%)
      - 10
-     - 0.39
+     - 0.19
      - tt
-     - 0.22 to 0.39
-     - loop, schematic and extracted core
+     - 0.07 to 0.19
+     - loop on commit 7226e8a, schematic and extracted core
    * - Loop from either rail to 5 % of final (us)
      - 5
-     - 3.59
+     - 3.09
      - ff_hot
-     - 1.89 to 3.59
-     - startup, schematic and extracted core
+     - 1.39 to 3.09
+     - startup on commit 7226e8a, schematic and extracted core
    * - Linear stage, 2 MHz over 10 MHz gain
      - 1.3
      - 1.225
