@@ -13,17 +13,6 @@ liftone chain bench
 ven    en     0 pwl(0 0 0.2u 0 0.21u {vdd})
 
 * ----------------------------------------------------------------------------
-*  Sequencer supply current
-* ----------------------------------------------------------------------------
-* The sequencer in the macro runs in Icarus and draws nothing. A kit-cell
-* copy on the same supply puts its share into the power figure. It sits on
-* the macro's own clk and clk_ok nets, named through the instance, so sq_buf
-* drives its clock pins as it drives the sequencer's in silicon. Its outputs
-* drive nothing.
-.include build/liftone_seq_cells.spice
-xseqcells vdd 0 xdut.clk en xdut.clk_ok en seq_pre seq_hold seq_valid liftone_seq_cells
-
-* ----------------------------------------------------------------------------
 *  Run
 * ----------------------------------------------------------------------------
 .save v(outp) v(outn) v(en) v(tone_valid) v(vdd) i(vdd)

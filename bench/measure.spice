@@ -31,6 +31,8 @@ let hd3_dbc        = 20*log10(harmonic[6]/harmonic[2])
 * ----------------------------------------------------------------------------
 *  Supply power over the last microsecond
 * ----------------------------------------------------------------------------
+* The sequencer runs in Icarus and draws nothing here. The chain bench's
+* post script adds its kit-cell share and prints power_mw.
 let t_power = t_stop - 1u
 meas tran supply_current avg i(vdd) from=$&t_power to=$&t_stop
 let power_mw = -1000*supply_current*mean(v(vdd))
@@ -44,7 +46,7 @@ else
   echo "amplitude_mvpp = $&amplitude_mvpp"
   echo "hd2_dbc = $&hd2_dbc"
   echo "hd3_dbc = $&hd3_dbc"
-  echo "power_mw = $&power_mw"
+  echo "macro_power_mw = $&power_mw"
   echo "drift_pct = $&drift_pct"
   if t_enable < 0
     echo "measure: no rising enable in the record"

@@ -8,7 +8,7 @@ SEQ_CELLS     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 .PHONY: rtl seq-test reset-test logic
 
-rtl: build/liftone_seq.vvp build/liftone_seq.v build/liftone_seq.spice build/liftone_seq_cells.spice
+rtl: build/liftone_seq.vvp build/liftone_seq.v build/liftone_seq.spice
 
 # ----------------------------------------------------------------------------
 #  Icarus image for d_cosim
@@ -25,12 +25,6 @@ build/liftone_seq.vvp: $(SEQ_SOURCE)
 build/liftone_seq.v build/liftone_seq.spice &: $(SEQ_SOURCE) rtl/synth.tcl
 	@mkdir -p build
 	yosys -q -l build/liftone_seq_synth.log -c rtl/synth.tcl
-
-# The chain runs the sequencer in Icarus, which draws no supply current, and
-# clocks this renamed copy of the cells beside it for its share.
-build/liftone_seq_cells.spice: build/liftone_seq.spice
-	sed -e 's/^\.subckt liftone_seq /.subckt liftone_seq_cells /' \
-	    -e 's/^\.ends liftone_seq$$/.ends liftone_seq_cells/' $< > $@
 
 # ----------------------------------------------------------------------------
 #  Testbench on the RTL and on the mapped netlist

@@ -121,7 +121,7 @@ expect_tone measure.settling_deficit {} 9e-6 {
     amplitude_mvpp  200.0   0.5
     hd2_dbc         -50.0   0.1
     hd3_dbc         -45.0   0.1
-    power_mw        1.000   0.003
+    macro_power_mw  1.000   0.003
     valid_us        4.425   0.005
     valid_error_pct 8.74    0.15
     settle_us       {4.695 4.695} 0.01
@@ -137,7 +137,7 @@ expect_tone measure.overshoot_swapped_harmonics {deficit -0.09 h2 5.62341325e-3 
 
 expect_tone measure.late_enable_low_supply {t_on 1.0u vsup 1.71 a_final 0.0925 release_time 1.5e-6} 9e-6 {
     amplitude_mvpp  185.0   0.5
-    power_mw        0.9025  0.003
+    macro_power_mw  0.9025  0.003
     valid_us        3.625   0.005
     settle_us       {3.895 3.4} 0.01
 } {} {}
@@ -151,7 +151,7 @@ expect_tone measure.flag_never_rises {t_rise 20u} 9e-6 {
 } {valid_us valid_error_pct} {{measure: tone_valid never rises}}
 
 expect_tone measure.truncated_record {} 3e-6 {} {
-    amplitude_mvpp hd2_dbc hd3_dbc power_mw valid_us valid_error_pct settle_us
+    amplitude_mvpp hd2_dbc hd3_dbc macro_power_mw valid_us valid_error_pct settle_us
 } {{measure: record ends} {release: record ends}}
 
 # A 20 % second-order overshoot reads 19.7 % after the one-period average.
@@ -261,6 +261,18 @@ foreach {case says} {
 }
 expect_summary mismatch.empty mismatch.tcl \
     [list [file join $cases crossings] test schematic [file join $work mismatch.empty.rst] $limits] {} {{no sample folders}}
+
+# Sequencer supply beside the chain: a run folder without the chain's macro
+# power or without the corner header must fail before any simulation.
+foreach {case says} {
+    no_macro  {the chain printed no macro_power_mw}
+    no_header {no corner header in run.sp}
+} {
+    set status [catch {exec env SIGNOFF_DIR=[file join $cases seq_supply $case] \
+        tclsh [file join $root bench seq_supply.tcl] 2>@1} log]
+    report seq_supply.$case [expr {$status != 0 && [string first $says $log] >= 0 \
+        && ![regexp {(?n)^power_mw = } $log]}] $log
+}
 
 # Two corners, the second with two missed rows
 expect_summary crossings.good crossings.tcl \
