@@ -20,7 +20,7 @@ LAYOUT_CELLS := bootsw integ integ_out
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 # Magic exits with 0 after a script error, so the rule checks for the GDS.
-build/layout/%.gds: layout/%.tcl layout/bootsw.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/bootsw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null

@@ -56,7 +56,7 @@ vref7  ref7   vcmbuf dc 0 ac 0
 x1     vdd 0 sqp sqn         o1p o1n cm1 it1 ref1                 integ_slew
 x2     vdd 0 o1p o1n cm1     o2p o2n cm2 it2 ref2 pre preb        integ
 x3     vdd 0 o2p o2n cm2     o3p o3n cm3 it3 vcm  pre preb        integ
-x7     vdd 0 o3p o3n cm3     outp outn   it7 ref7 pre preb en     integ_out
+x7     vdd 0 o3p o3n cm3     outp outn   it7 ref7 pre preb        integ_out
 rload  outp   outn 10k
 cloadp outp   0 1p
 cloadn outn   0 1p

@@ -16,7 +16,6 @@ vvcm     vcm     0 {vcm}
 iit7     vdd     it7 10u
 vpreoff  preoff  0 0
 vprebon  prebon  0 {vdd}
-ven      en      0 {vdd}
 
 * ----------------------------------------------------------------------------
 *  Stage under test and the receiver load
@@ -24,7 +23,7 @@ ven      en      0 {vdd}
 vinp     inp     vcm dc 0 ac 0.5
 vinn     inn     vcm dc 0 ac 0.5 180
 
-xstage   vdd 0 inp inn vcm outp outn it7 vcm preoff prebon en  integ_out
+xstage   vdd 0 inp inn vcm outp outn it7 vcm preoff prebon integ_out
 rload    outp    outn 10k
 cloadp   outp    0 1p
 cloadn   outn    0 1p

@@ -58,7 +58,7 @@ x3       vdd 0 o2p o2n cm2   o3p o3n cm3 it3 vcm preoff prebon integ
 x4       vdd 0 o3p o3n cm3   o4p o4n cm4 it4 vcm preoff prebon integ
 x5       vdd 0 o4p o4n cm4   o5p o5n cm5 it5 vcm preoff prebon integ
 x6       vdd 0 o5p o5n cm5   o6p o6n cm6 it6 vcm preoff prebon integ
-x7       vdd 0 o6p o6n cm6   outp outn   it7 vcm preoff prebon en integ_out
+x7       vdd 0 o6p o6n cm6   outp outn   it7 vcm preoff prebon integ_out
 rload    outp    outn    10k
 cloadp   outp    0       1p
 cloadn   outn    0       1p

@@ -7,8 +7,10 @@
 * ----------------------------------------------------------------------------
 *  Input coupling and precharge
 * ----------------------------------------------------------------------------
-XCcp        gatep   inp     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                            $ 1 pF
-XCcn        gaten   inn     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCcp1       gatep   inp     sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64                                          $ 1 pF in two units
+XCcp2       gatep   inp     sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64
+XCcn1       gaten   inn     sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64
+XCcn2       gaten   inn     sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64
 XRcp        gatep   cmin    vss     sky130_fd_pr__res_high_po w=0.35 l=41.3                                     $ 42 kOhm, corner near 3.8 MHz keeps the 2 MHz gain down
 XRcn        gaten   cmin    vss     sky130_fd_pr__res_high_po w=0.35 l=41.3
 Xprep       gatep   cmin    pre     preb    vdd     vss     bootsw                                              $ shorts R_C while pre is high
@@ -34,8 +36,10 @@ XMloadn     outn    cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=28  l=0.5 
 * ----------------------------------------------------------------------------
 XRsp        outp    cmout   vss     sky130_fd_pr__res_high_po w=0.35 l=20.1                                     $ 21 kOhm, pole near 5 MHz with C2
 XRsn        outn    cmout   vss     sky130_fd_pr__res_high_po w=0.35 l=20.1
-XC2p        outp    vss     sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2                                            $ 1.5 pF
-XC2n        outn    vss     sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+XC2p1       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=19.18 l=19.18                                          $ 1.5 pF in two units
+XC2p2       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=19.18 l=19.18
+XC2n1       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=19.18 l=19.18
+XC2n2       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=19.18 l=19.18
 
 * ----------------------------------------------------------------------------
 *  Common-mode feedback

@@ -2,13 +2,15 @@
 *  integ_out.spice      output integrator, stage 7
 * ============================================================================
 
-.subckt integ_out vdd vss inp inn cmin outp outn itail vcm pre preb en
+.subckt integ_out vdd vss inp inn cmin outp outn itail vcm pre preb
 
 * ----------------------------------------------------------------------------
 *  Input coupling and precharge
 * ----------------------------------------------------------------------------
-XCcp        gatep   inp     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                            $ 1 pF, corner 3.2 MHz with R_C
-XCcn        gaten   inn     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCcp1       gatep   inp     sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64                                          $ 1 pF in two units, corner 3.2 MHz with R_C
+XCcp2       gatep   inp     sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64
+XCcn1       gaten   inn     sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64
+XCcn2       gaten   inn     sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64
 XRcp        gatep   cmin    vss     sky130_fd_pr__res_high_po w=0.35 l=49.2                                     $ 50 kOhm
 XRcn        gaten   cmin    vss     sky130_fd_pr__res_high_po w=0.35 l=49.2
 Xprep       gatep   cmin    pre     preb    vdd     vss     bootsw                                              $ shorts R_C while pre is high
@@ -33,14 +35,19 @@ XMloadn     outn    cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=68  l=0.5 
 * ----------------------------------------------------------------------------
 *  Output network
 * ----------------------------------------------------------------------------
+* Nothing holds outp and outn while en is low. They float where the loads'
+* leakage leaves them, and a receiver terminated to its own common mode
+* holds them there and draws leakage only.
 XRsp        outp    cmout   vss     sky130_fd_pr__res_high_po w=0.35 l=49.2                                     $ 50 kOhm, light against the 5 kOhm load
 XRsn        outn    cmout   vss     sky130_fd_pr__res_high_po w=0.35 l=49.2
-XC3p1       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=24.2 l=24.2                                            $ C3 3.5 pF in three parts, gain 3.3 as drawn
-XC3p2       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
-XC3p3       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
-XC3n1       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
-XC3n2       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
-XC3n3       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+XC3p1       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87                                          $ C3 3.9 pF in four units, gain 3.3 as drawn
+XC3p2       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
+XC3p3       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
+XC3p4       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
+XC3n1       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
+XC3n2       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
+XC3n3       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
+XC3n4       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
 
 * ----------------------------------------------------------------------------
 *  Common-mode feedback
@@ -49,15 +56,5 @@ XMcmsense   cmdummy cmout   cmtail  vss     sky130_fd_pr__nfet_01v8 w=2   l=0.25
 XMcmref     cmgate  vcm     cmtail  vss     sky130_fd_pr__nfet_01v8 w=2   l=0.25        ad=0.58  as=0.58  pd=4.58   ps=4.58
 XMcmdummy   cmdummy cmdummy vdd     vdd     sky130_fd_pr__pfet_01v8 w=4   l=0.5         ad=1.16  as=1.16  pd=8.58   ps=8.58     $ matches the pair's drain voltages
 XMcmdiode   cmgate  cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=8   l=0.5         ad=2.32  as=2.32  pd=16.58  ps=16.58    $ 15 uA at balance
-
-* ----------------------------------------------------------------------------
-*  Output clamps
-* ----------------------------------------------------------------------------
-* The outputs are parked at vdd, where the detector's coupling nodes also
-* sit in power-down. At enable both then fall together, and the output
-* tail pulls them down in well under the precharge. From vss the CMFB loads
-* took about 1 us to lift them, and the coupling caps kept dragging refcm.
-XMoffp      outp    en      vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15        ad=0.29  as=0.29  pd=2.58   ps=2.58
-XMoffn      outn    en      vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15        ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 .ends integ_out

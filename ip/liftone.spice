@@ -43,7 +43,7 @@ x3      vdd vss o2p o2n cm2     o3p o3n cm3 it3 vcm pre preb             integ
 x4      vdd vss o3p o3n cm3     o4p o4n cm4 it4 vcm pre preb             integ
 x5      vdd vss o4p o4n cm4     o5p o5n cm5 it5 vcm pre preb             integ
 x6      vdd vss o5p o5n cm5     o6p o6n cm6 it6 vcm pre preb             integ
-x7      vdd vss o6p o6n cm6     outp outn   it7 vcm pre preb en          integ_out
+x7      vdd vss o6p o6n cm6     outp outn   it7 vcm pre preb             integ_out
 
 * ----------------------------------------------------------------------------
 *  Amplitude loop

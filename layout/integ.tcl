@@ -5,8 +5,8 @@
 # ----------------------------------------------------------------------------
 #  Sizes from ip/integ.spice (um)
 # ----------------------------------------------------------------------------
-set cap_couple      22.2
-set cap_out         27.2
+set cap_couple      15.64
+set cap_out         19.18
 set res_couple      41.3
 set res_sense       20.1
 
@@ -43,36 +43,6 @@ load integ -silent
 set_tracks 1.0 1.2 {gatep vss gaten tail itail cmtail vcm cmin pre preb
                     outp cmout outn cmdummy cmgate inp inn vdd}
 
-# ----------------------------------------------------------------------------
-#  Placement helpers
-# ----------------------------------------------------------------------------
-# A precharge switch hangs below the channel with its ports on its upper
-# edge. The right one is mirrored, so that both have their ports next to
-# the coupling resistors.
-proc switch_at {x node mirror} {
-    global switch_ports switch_edge
-    set y [expr {-0.3 - $switch_edge}]
-    box values $x $y $x $y
-    if {$mirror} {
-        getcell bootsw h child 0 0 parent $x $y
-    } else {
-        getcell bootsw child 0 0 parent $x $y
-    }
-    foreach {net offset} $switch_ports {
-        set wired [dict get {a cmin b cmin pre pre preb preb vdd vdd vss vss} $net]
-        if {$net eq "a"} {set wired $node}
-        hookup $wired [expr {$mirror ? $x - $offset : $x + $offset}] -0.3 0
-    }
-}
-
-proc resistors {x pairs} {
-    foreach {length upper lower} $pairs {
-        resistor $x [expr {-$length/2.0 - 2.6}] $length $upper $lower
-        set x [expr {$x + 3.0}]
-    }
-    return $x
-}
-
 set switch_reach [lindex $switch_ports end]
 
 # ----------------------------------------------------------------------------
@@ -87,15 +57,6 @@ set x [resistors 1.0 [list $res_couple gatep cmin $res_sense outp cmout]]
 # The input pair is four halves in ABBA order around the shared tail net.
 set x_nfet [expr {$x + 1.5}]
 set x $x_nfet
-proc nfet_next {w l nf} {
-    upvar x x
-    set half [expr {$nf * ($l + 0.29) / 2.0}]
-    set x [expr {$x + $half + 1.0}]
-    set device [mos nfet $x [expr {-$w/2.0 - 1.0}] $w $l $nf]
-    set x [expr {$x + $half + 0.5}]
-    return $device
-}
-
 set device [nfet_next $w_diode $l_mirror 1]
 wire $device itail {vss itail}
 set device [nfet_next [expr {$w_cmtail/$nf_cmtail}] $l_mirror $nf_cmtail]
@@ -137,19 +98,15 @@ wire $device cmgate {vdd cmgate}
 set y_ntap [load_pair $x $x_nfet $y_pfet $w_load $l_load $nf_load]
 
 # ----------------------------------------------------------------------------
-#  Capacitors, the two sides mirrored
+#  Capacitors
 # ----------------------------------------------------------------------------
-set y_cap [expr {$y_ntap + 2.0}]
-set x -5.0
-foreach {size upper lower} [list \
-        $cap_couple gatep inp  \
-        $cap_out    outp vss  \
-        $cap_out    outn vss  \
-        $cap_couple gaten inn] {
-    set x [expr {$x + $size/2.0 + 1.0}]
-    capacitor $x $y_cap $size $upper $lower
-    set x [expr {$x + $size/2.0 + 3.0}]
-}
+# Each capacitor is two units. The units of each pair stand mirrored about
+# the row's centre, C2 outside and Cc inside.
+capacitor_row -33.2 [expr {$y_ntap + 2.0}] [list \
+    $cap_out    outp  vss   $cap_out    outn  vss \
+    $cap_couple gatep inp   $cap_couple gaten inn \
+    $cap_couple gaten inn   $cap_couple gatep inp \
+    $cap_out    outn  vss   $cap_out    outp  vss]
 
 draw_tracks
 

@@ -5,9 +5,8 @@
 # ----------------------------------------------------------------------------
 #  Sizes from ip/integ_out.spice (um)
 # ----------------------------------------------------------------------------
-set cap_couple      22.2
-set cap_out_p       {24.2 25.5 25.5}
-set cap_out_n       {25.5 25.5 25.5}
+set cap_couple      15.64
+set cap_out         21.87
 set res_couple      49.2
 set res_sense       49.2
 
@@ -29,8 +28,6 @@ set l_cmpair        0.25
 set w_cmdummy       4
 set w_cmdiode       8
 set l_cmload        0.5
-set w_clamp         1
-set l_clamp         0.15
 
 set output build/layout
 
@@ -45,20 +42,14 @@ load integ_out -silent
 # Each differential net lies between quiet ones, so that no track of one side
 # couples to its twin of the other side.
 set_tracks 1.0 1.2 {vss tail itail cmtail inp gatep vcm cmin pre gaten inn preb
-                    en outp cmout cmdummy outn cmgate vdd}
+                    outp cmout cmdummy outn cmgate vdd}
 
 # ----------------------------------------------------------------------------
 #  Coupling and sense resistors, mirrored about their centre
 # ----------------------------------------------------------------------------
-set x 1.0
-foreach {length upper lower} [list \
-        $res_couple gatep cmin \
-        $res_sense  outp  cmout \
-        $res_sense  outn  cmout \
-        $res_couple gaten cmin] {
-    resistor $x [expr {-$length/2.0 - 2.6}] $length $upper $lower
-    set x [expr {$x + 3.0}]
-}
+set x [resistors 1.0 [list \
+    $res_couple gatep cmin    $res_sense  outp  cmout \
+    $res_sense  outn  cmout   $res_couple gaten cmin]]
 
 # ----------------------------------------------------------------------------
 #  nfets: mirror, tail, input pair, CMFB pair
@@ -66,15 +57,6 @@ foreach {length upper lower} [list \
 # The input pair is four halves in ABBA order around the shared tail net.
 set x_nfet [expr {$x + 1.5}]
 set x $x_nfet
-proc nfet_next {w l nf} {
-    upvar x x
-    set half [expr {$nf * ($l + 0.29) / 2.0}]
-    set x [expr {$x + $half + 1.0}]
-    set device [mos nfet $x [expr {-$w/2.0 - 1.0}] $w $l $nf]
-    set x [expr {$x + $half + 0.5}]
-    return $device
-}
-
 set device [nfet_next $w_mirror $l_mirror $nf_diode]
 wire $device itail [alternate $device vss itail]
 set device [nfet_next $w_mirror $l_mirror $nf_cmtail]
@@ -101,21 +83,12 @@ ptap vss [expr {$x_nfet - 0.5}] [expr {$x + 0.5}] $y_ptap
 # ----------------------------------------------------------------------------
 #  Precharge switches
 # ----------------------------------------------------------------------------
-set y_switch [expr {-0.3 - $switch_edge}]
 set x [expr {$x + 15.0}]
-foreach {node} {gatep gaten} {
-    box values $x $y_switch $x $y_switch
-    getcell bootsw child 0 0 parent $x $y_switch
-    foreach {net offset} $switch_ports {
-        set wired [dict get {a cmin b cmin pre pre preb preb vdd vdd vss vss} $net]
-        if {$net eq "a"} {set wired $node}
-        hookup $wired [expr {$x + $offset}] -0.3 0
-    }
-    set x [expr {$x + 33.0}]
-}
+switch_at $x gatep 0
+switch_at [expr {$x + 33.0}] gaten 0
 
 # ----------------------------------------------------------------------------
-#  pfets: CMFB loads, output clamps and the output loads
+#  pfets: CMFB loads and the output loads
 # ----------------------------------------------------------------------------
 # The two loads share one gate and one source, so they are one device whose
 # drain columns alternate outp and outn in ABBA order.
@@ -126,35 +99,28 @@ wire $device cmdummy {vdd cmdummy}
 set x [expr {$x + 4.5}]
 set device [mos pfet $x [expr {$y_pfet + $w_cmdiode/2.0 + 0.5}] $w_cmdiode $l_cmload 1]
 wire $device cmgate {vdd cmgate}
-foreach node {outp outn} {
-    set x [expr {$x + 3.0}]
-    set device [mos pfet $x [expr {$y_pfet + $w_clamp/2.0 + 0.5}] $w_clamp $l_clamp 1]
-    wire $device en [list vdd $node]
-}
 
 set y_ntap [load_pair $x $x_nfet $y_pfet $w_load $l_load $nf_load]
 
 # ----------------------------------------------------------------------------
-#  Capacitors, the two sides mirrored
+#  Capacitors
 # ----------------------------------------------------------------------------
-set y_cap [expr {$y_ntap + 2.0}]
-set caps {}
-foreach size [lreverse $cap_out_p] {lappend caps $size outp vss}
-lappend caps $cap_couple gatep inp $cap_couple gaten inn
-foreach size $cap_out_n {lappend caps $size outn vss}
-set x 1.0
-foreach {size upper lower} $caps {
-    set x [expr {$x + $size/2.0 + 1.0}]
-    capacitor $x $y_cap $size $upper $lower
-    set x [expr {$x + $size/2.0 + 3.0}]
-}
+# C3 is four units a side and Cc two. The units of each pair stand mirrored
+# about the row's centre, Cc in the middle.
+capacitor_row -27.8 [expr {$y_ntap + 2.0}] [list \
+    $cap_out    outp  vss   $cap_out    outn  vss \
+    $cap_out    outn  vss   $cap_out    outp  vss \
+    $cap_couple gatep inp   $cap_couple gaten inn \
+    $cap_couple gaten inn   $cap_couple gatep inp \
+    $cap_out    outp  vss   $cap_out    outn  vss \
+    $cap_out    outn  vss   $cap_out    outp  vss]
 
 draw_tracks
 
 # ----------------------------------------------------------------------------
 #  Port labels and output
 # ----------------------------------------------------------------------------
-foreach net {vdd vss inp inn cmin outp outn itail vcm pre preb en} {
+foreach net {vdd vss inp inn cmin outp outn itail vcm pre preb} {
     port $net m3 [expr {[lindex $span($net) 0] - 0.6}] $track($net)
 }
 

@@ -39,7 +39,7 @@ vinn     inn     vcmbuf dc 0 ac 0.5 180 sin(0 {-amp/2} 10meg)
 vpreoff  preoff  0 0
 vprebon  prebon  0 {vdd}
 
-xstage   vdd 0 inp inn vcm outp outn iref vcm preoff prebon en integ_out
+xstage   vdd 0 inp inn vcm outp outn iref vcm preoff prebon integ_out
 rload    outp    outn 10k
 cloadp   outp    0 1p
 cloadn   outn    0 1p
@@ -49,7 +49,7 @@ xdet     vdd 0 outp outn refp refn refcm ibdet vsig vref preoff prebon preoff pr
 * ----------------------------------------------------------------------------
 *  Stage with its outputs shorted for ac
 * ----------------------------------------------------------------------------
-xshort   vdd 0 inp inn vcm shp shn iref2 vcm preoff prebon en integ_out
+xshort   vdd 0 inp inn vcm shp shn iref2 vcm preoff prebon integ_out
 cshp     shp     shpac 1
 cshn     shn     shnac 1
 vshp     shpac   0 0
