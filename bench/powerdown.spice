@@ -35,7 +35,7 @@ ctermn      outn_term   0       1p
 * ----------------------------------------------------------------------------
 *  Run
 * ----------------------------------------------------------------------------
-.save i(vdd) i(vdd_term)
+.save i(vdd) i(vdd_term) v(outp) v(outn)
 .tran 0.1n 3u 0 0.5n
 
 .control
@@ -53,11 +53,17 @@ let charge            = integ(-i(vdd)*gate)
 let idd_ua            = 1e6*charge[last]/span
 let charge            = integ(-i(vdd_term)*gate)
 let idd_terminated_ua = 1e6*charge[last]/span
+
+* Output level at the end of the record, floating load
+let level             = (v(outp) + v(outn))/2
+let off_level_v       = level[last]
+
 if time[last] < 3u - 0.5n
   echo "powerdown: record ends at $&time[last] s, short of 3 us"
 else
   echo "idd_ua = $&idd_ua"
   echo "idd_terminated_ua = $&idd_terminated_ua"
+  echo "off_level_v = $&off_level_v"
 end
 .endc
 
