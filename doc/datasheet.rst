@@ -38,7 +38,7 @@ output.
 -----------
 
 With en low every bias is off, the ladder is open, the sequencer is held in
-reset and the outputs are pulled to vss. When en rises, the master starts
+reset and the outputs are high impedance. When en rises, the master starts
 from its preset gate, the precharge switches hold every coupling node at its
 bias and the loop's control node is preset to the middle of its trim. The
 sequencer counts input cycles. pre falls after 8 cycles and releases the
@@ -124,7 +124,9 @@ The macro's pins are listed below.
    * - outp, outn
      - output
      - differential tone into 10 kOhm differential with 1 pF on each side,
-       common mode at vcm (about 1 V)
+       common mode at vcm (about 1 V). High impedance while en is low, so a
+       receiver terminated to its own common mode keeps its level
+       (section 6)
    * - tone_valid
      - output
      - high once the tone is within 5 % of its final amplitude
@@ -558,15 +560,63 @@ below the tone.
 
 The core that is drawn is integ (stages 2 to 6 share one cell) and
 integ_out, with their capacitors and the bootstrapped switches inside them.
-Each is one Magic Tcl script from the kit's device generators
-(layout/integ.tcl, layout/integ_out.tcl), with the input pairs, the load
-pairs and the MIM capacitors drawn as common-centroid pairs. Both pass
-Magic's DRC and netgen's LVS in their own configurations (signoff/integ.toml,
-signoff/integ_out.toml), and their extracted netlists, with capacitance
-only, replace the schematics in every chain run. The other blocks are
-simulated as schematics with junction areas and estimated wire loads. The
-two cells are shown below (doc/integ_layout.png, doc/integ_out_layout.png,
-made by `make layout-pictures`).
+Each cell is one Magic Tcl script from the kit's device generators
+(layout/bootsw.tcl, layout/integ.tcl, layout/integ_out.tcl) that holds only
+its own placement, and the drawing helpers of all three are in
+layout/draw.tcl. Devices stand in rows on both sides of a channel of metal3
+tracks, one for each net, and every device pin reaches its track on metal2.
+The input pairs are four halves in ABBA order around the shared tail, and
+the two loads of each stage are one pfet whose drain fingers run in ABBA
+order.
+
+Every capacitor is made of equal MIM units in one row above the devices.
+The units of each pair stand mirrored about the centre of the row, so both
+sides of a pair share one centroid and a linear gradient across the row
+moves them alike. The units are listed below. A unit is at most 30 um on a
+side in the kit's generator, so C3 takes four units a side. Each unit size
+keeps its capacitor within 0.1 % of the single device it replaces at
+typical, area and perimeter counted. C3 is 3.89 pF on each side, the mean
+of the 3.83 and 3.96 pF that outp and outn had before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 10 12 52
+
+   * - Cell
+     - Capacitor
+     - Units a side
+     - Unit (um)
+     - Row, left to right
+   * - integ
+     - C2, 1.5 pF
+     - 2
+     - 19.18
+     - C2p C2n Ccp Ccn Ccn Ccp C2n C2p
+   * - integ
+     - Cc, 1 pF
+     - 2
+     - 15.64
+     - as above
+   * - integ_out
+     - C3, 3.89 pF
+     - 4
+     - 21.87
+     - C3p C3n C3n C3p Ccp Ccn Ccn Ccp C3p C3n C3n C3p
+   * - integ_out
+     - Cc, 1 pF
+     - 2
+     - 15.64
+     - as above
+
+Both cells have no error in Magic's full rules or in the kit's KLayout deck
+(sky130A_mr.drc with its front-end, back-end and off-grid rules, one
+thread), and match their schematics in netgen (`signoff extract` on their
+own configurations, signoff/integ.toml and signoff/integ_out.toml), on
+commit @COMMIT@. Their extracted netlists, with capacitance only, replace
+the schematics in every chain run. The other blocks are simulated as
+schematics with junction areas and estimated wire loads. The two cells are
+shown below (doc/integ_layout.png, doc/integ_out_layout.png, made by `make
+layout-pictures`).
 
 .. image:: integ_layout.png
    :width: 45 %
@@ -574,9 +624,8 @@ made by `make layout-pictures`).
 .. image:: integ_out_layout.png
    :width: 45 %
 
-The sign-off configurations of the drawn cells pass (SIGNOFF PASS each in
-the run of commit a0bca9f). integ covers 14,568 um2 and integ_out
-26,528 um2. The sequencer is routed by the kit's stock OpenROAD flow on
+integ covers 16,319 um2 (169.2 by 96.5 um) and integ_out 31,757 um2
+(283.4 by 112.1 um). The sequencer is routed by the kit's stock OpenROAD flow on
 sky130hd in a 60 by 60 um die (34 cells, 499 um2). The flow's own `make lvs`
 fails as installed, so the routed sequencer is not compared with its
 netlist by LVS.

@@ -6,7 +6,7 @@
 #  Sizes from ip/integ.spice (um)
 # ----------------------------------------------------------------------------
 set cap_couple      15.64
-set cap_out         19.18
+set cap_out         18.94
 set res_couple      41.3
 set res_sense       20.1
 
