@@ -23,6 +23,8 @@ set l_pair          0.5
 set w_load          68
 set l_load          0.5
 set nf_load         16
+set w_lift          1
+set l_lift          0.5
 set w_cmpair        2
 set l_cmpair        0.25
 set w_cmdummy       4
@@ -70,6 +72,11 @@ set w_finger [expr {$w_pair/$nf_pair}]
 foreach {gate drain} {gatep outn gaten outp gaten outp gatep outn} {
     set device [nfet_next $w_finger $l_pair [expr {$nf_pair/2}]]
     wire $device $gate [alternate $device tail $drain]
+}
+
+foreach node {outp outn} {
+    set device [nfet_next $w_lift $l_lift 1]
+    wire $device pre [list vdd $node]
 }
 
 set device [nfet_next $w_cmpair $l_cmpair 1]
