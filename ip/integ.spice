@@ -36,7 +36,7 @@ XMloadn     outn    cmgate  vdd     vdd     sky130_fd_pr__pfet_01v8 w=28  l=0.5 
 * ----------------------------------------------------------------------------
 XRsp        outp    cmout   vss     sky130_fd_pr__res_high_po w=0.35 l=20.1                                     $ 21 kOhm, pole near 5 MHz with C2
 XRsn        outn    cmout   vss     sky130_fd_pr__res_high_po w=0.35 l=20.1
-XC2p1       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=18.94 l=18.94                                          $ 1.5 pF in two units
+XC2p1       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=18.94 l=18.94                                          $ 1.46 pF in two units, less the wiring of the row
 XC2p2       outp    vss     sky130_fd_pr__cap_mim_m3_1 w=18.94 l=18.94
 XC2n1       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=18.94 l=18.94
 XC2n2       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=18.94 l=18.94

@@ -52,10 +52,10 @@ XC3n4       outn    vss     sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
 * ----------------------------------------------------------------------------
 *  Output lift in the precharge
 * ----------------------------------------------------------------------------
-* The outputs float low in power-down. While pre is high these followers lift
-* them to about vdd less a threshold, just under their common mode, so that
-* the CMFB loop has little left to do when hold falls. They are off outside
-* the precharge.
+* The outputs float well under their common mode in power-down, and rising
+* from there they drag refcm through the detector's coupling caps. While pre
+* is high these followers lift them to about a threshold under vdd, close to
+* their common mode. They are off at any other time.
 XMliftp     vdd     pre     outp    vss     sky130_fd_pr__nfet_01v8 w=1   l=0.5         ad=0.29  as=0.29  pd=2.58   ps=2.58
 XMliftn     vdd     pre     outn    vss     sky130_fd_pr__nfet_01v8 w=1   l=0.5         ad=0.29  as=0.29  pd=2.58   ps=2.58
 
