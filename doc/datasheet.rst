@@ -251,6 +251,12 @@ column names one. The results are listed in the table.
      - ff_hot
      -
      - powerdown, schematic and extracted core
+   * - Power-down current, receiver terminated to 0.9 V (uA)
+     - 1
+     - 0.517
+     - ff_hot
+     -
+     - powerdown on commit 2a6b621, schematic and extracted core
    * - Model HD3 against transistors (dB)
      - 3
      - 1.70
@@ -366,6 +372,53 @@ figures miss there and stand in signoff/pending. The stage tails keep only
 reaches 1.48 mW at that crossing, because the master's current follows f
 times the MIM capacitance.
 
+4.1 Redrawn core and high-impedance outputs
+-------------------------------------------
+
+The table above predates the common-centroid capacitors of section 9 and
+the high-impedance outputs of section 6. The chain bench with those changes
+gives the figures below (`signoff sim signoff/liftone.toml chain --corner C
+--samples 0`, commit 77eb936 at tt and ff_hot and 2a6b621 at ss_cold, which
+differ only in comments, schematic and extracted core). Every locked row of
+the chain is met, and the stretch row for 5 % of final by 2 us is still
+missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 12 14 14 12 12
+
+   * - Corner
+     - Amplitude (mVpp)
+     - HD3 (dBc)
+     - tone_valid (us)
+     - Error at tone_valid (%)
+     - Power (mW)
+     - Tail Vds (V)
+   * - tt
+     - 202.96
+     - -57.87
+     - 4.403
+     - 0.42
+     - 1.196
+     - 0.243
+   * - ss_cold
+     - 196.01
+     - -56.30
+     - 4.403
+     - 2.77
+     - 0.952
+     - 0.202
+   * - ff_hot
+     - 210.05
+     - -64.47
+     - 4.403
+     - 0.99
+     - 1.466
+     - 0.214
+
+The error at tone_valid at ss_cold was 0.04 % with the outputs held at vdd
+in power-down (commit d894928), and the supply power at tt was 1.192 mW.
+
 5. Wake-up
 ==========
 
@@ -412,6 +465,44 @@ cells included (sign-off run of commit a0bca9f). With en low every bias is
 off, the ladder is open and the sequencer is held in reset. clk_watch draws
 0.87 to 1.10 uA with the clock running and 3 to 28 nA with en low
 (clk_watch bench, schematic).
+
+With en low, outp and outn are high impedance. No device holds them, so
+into the 10 kOhm differential load alone they float where the leakage of
+the loads and the input pair leaves them, and a receiver whose termination
+has a common-mode path keeps its own level. The powerdown bench runs a
+second macro into a receiver terminated by 2 x 5 kOhm to 0.9 V. The supply
+currents of both macros with en low, and the level at which the first
+macro's outputs float at the end of the record, are listed below
+(powerdown bench on commit 2a6b621, schematic and extracted core). A run
+of the terminated case on commit d894928, when two pfets held the outputs
+at vdd, drew 224 uA at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 30 20
+
+   * - Corner
+     - Floating load (uA)
+     - Terminated to 0.9 V (uA)
+     - Floating level (V)
+   * - tt
+     - 0.0048
+     - 0.0048
+     - 0.92
+   * - ss_cold
+     - 0.0011
+     - 0.0011
+     - 0.78
+   * - ff_hot
+     - 0.517
+     - 0.517
+     - 0.43
+
+While pre is high, two nfet followers lift the outputs to about a threshold
+under vdd, close to their common mode, and they are off at any other time.
+Without them the outputs rise from below against refcm during the
+wake-up, and the amplitude error at tone_valid reached 4.75 % at ss_cold
+(doc/failures.rst entry 55).
 
 7. Model
 ========
@@ -573,10 +664,14 @@ Every capacitor is made of equal MIM units in one row above the devices.
 The units of each pair stand mirrored about the centre of the row, so both
 sides of a pair share one centroid and a linear gradient across the row
 moves them alike. The units are listed below. A unit is at most 30 um on a
-side in the kit's generator, so C3 takes four units a side. Each unit size
-keeps its capacitor within 0.1 % of the single device it replaces at
-typical, area and perimeter counted. C3 is 3.89 pF on each side, the mean
-of the 3.83 and 3.96 pF that outp and outn had before.
+side in the kit's generator, so C3 takes four units a side. Cc and C3 keep
+their former values within 0.1 % at typical, area and perimeter counted,
+and C3 is 3.89 pF on each side, the mean of the 3.83 and 3.96 pF that outp
+and outn had before. The row spreads each net over the cell and adds about
+10 fF of wiring to each integ output and its coupling nodes, which cost
+2.3 % of supply power at tt through the loop's trim. C2 is therefore 2.4 %
+under its former 1.5 pF, so that each output node keeps its loaded
+capacitance (doc/failures.rst entry 54).
 
 .. list-table::
    :header-rows: 1
@@ -588,9 +683,9 @@ of the 3.83 and 3.96 pF that outp and outn had before.
      - Unit (um)
      - Row, left to right
    * - integ
-     - C2, 1.5 pF
+     - C2, 1.464 pF
      - 2
-     - 19.18
+     - 18.94
      - C2p C2n Ccp Ccn Ccn Ccp C2n C2p
    * - integ
      - Cc, 1 pF
@@ -612,7 +707,7 @@ Both cells have no error in Magic's full rules or in the kit's KLayout deck
 (sky130A_mr.drc with its front-end, back-end and off-grid rules, one
 thread), and match their schematics in netgen (`signoff extract` on their
 own configurations, signoff/integ.toml and signoff/integ_out.toml), on
-commit @COMMIT@. Their extracted netlists, with capacitance only, replace
+commit 2a6b621. Their extracted netlists, with capacitance only, replace
 the schematics in every chain run. The other blocks are simulated as
 schematics with junction areas and estimated wire loads. The two cells are
 shown below (doc/integ_layout.png, doc/integ_out_layout.png, made by `make
@@ -734,4 +829,4 @@ reject at every corner, and the runs are made with the model check off. In
 the chain at tt the core's gate nodes sit below 0.02 V, so the master and
 stage 1 work in a state that silicon cannot reach, and every transistor
 figure of this datasheet rests on it (doc/failures.rst entry 52). The
-findings DR16 to DR22 of doc/design_review.rst are not yet worked in.
+findings DR16 to DR20 of doc/design_review.rst are not yet worked in.

@@ -282,15 +282,22 @@ in signoff/pending.
      - In power-down two pfets tie outp and outn to vdd, which loads a
        receiver whose termination has a common-mode path.
      - serious
-     - Not made yet. The outputs are to go to high impedance or a weak
-       park that the receiver accepts.
-     - Listed in signoff/pending. A powerdown case with the receiver
-       terminated by 2 x 5 kOhm to 0.9 V.
+     - The pfets are removed, so outp and outn are high impedance with en
+       low, as the pin table states. Two nfet followers gated by pre lift
+       the floating outputs toward their common mode in the precharge
+       (doc/failures.rst entry 55).
+     - powerdown_terminated at ff_hot, 0.517 uA with the receiver
+       terminated by 2 x 5 kOhm to 0.9 V, and the wake rows of the chain
+       at tt, ss_cold and ff_hot (commits 77eb936 and 2a6b621, schematic
+       and extracted core).
    * - DR22
      - C3 of the drawn output stage is 3.3 % smaller on outp, and the
        drawn capacitor pairs have their centroids 31 to 140 um apart.
      - moderate
-     - Not made yet. Equal capacitors with their units interleaved about a
-       common centre.
-     - Listed in signoff/pending. LVS of the redrawn cells, HD2 over the
-       mismatch samples with the extracted core.
+     - C3 is four equal units a side, 3.89 pF, and Cc and C2 two units a
+       side. In both cells each pair's units are mirrored about the centre
+       of one capacitor row. C2 is drawn 2.4 % small for the row's wiring
+       (doc/failures.rst entry 54).
+     - LVS of integ and integ_out (signoff extract), Magic and KLayout DRC,
+       and the chain at three corners with the extracted core. HD2 over
+       the mismatch samples: @HD2@.

@@ -731,3 +731,50 @@ Through the precharge and hold the trial's bench also showed vsig and vref
 60 to 120 mV apart and 0.2 to 0.3 V above their final level, settling
 about 1 us after hold falls, because the detector's gates follow refcm,
 which takes about 2 us to recover.
+
+54. Common-centroid rows load the integrator outputs
+====================================================
+
+With Cc and C2 of integ split into two units each and drawn in one row
+mirrored about its centre (commit 01753b9), the chain missed two rows that
+it met before. At tt the supply power rose from 1.192 to 1.2195 mW against
+the 1.2 mW of the power row, and at ss_cold the amplitude error at
+tone_valid rose from 0.04 % to 5.96 % and the tail headroom fell to
+0.19997 V (chain bench, --samples 0, schematic and extracted core; the
+earlier figures from the same bench on commit d894928). The row spreads each
+net's units across the cell, so its channel track grows from about 40 to
+150 um, and each unit adds a drop and a plate edge beside a unit of the
+other side. Extraction gave 177 fF of wiring on outp, outn, gatep, gaten,
+inp and inn of integ against 127 fF before. Five stages in series lose
+about 7 % of gain at the preset, and the loop trims the master up to make
+it back. Grouping the pairs side by side instead of nesting them, wider or
+narrower gaps, and two-by-two quads with the upper units dropping beside
+the lower ones all gave 171 to 186 fF, the quads the most because their
+drops run beside the other side's plates. The C2 units are therefore drawn
+at 18.94 um instead of 19.18 um (1.464 pF a side at typical, 2.4 % less),
+so that each output node keeps its former loaded capacitance with the new
+wiring. On commit 59c3cd2 the chain gave 1.1953 mW at tt and a preset
+error of -24.4 % against -24.2 % before.
+
+55. Floating outputs slow the wake-up at ss_cold
+================================================
+
+Without the two pfets that held outp and outn at vdd in power-down, the
+outputs float where the loads' leakage leaves them: 0.89 V at ff_hot and
+about 0.8 V at ss_cold in the chain bench before enable. When en rises the
+tail starts ahead of the CMFB loads and pulls them to 0.40 V at ss_cold,
+and they then rise to their common mode of 1.15 V while refcm falls from
+vdd, so the detector's 8 pF coupling caps drag refcm. On commit 59c3cd2 the
+amplitude error at tone_valid was 4.75 % at ss_cold against 0.04 % with
+the old pfets, inside the 5 % of wake_amplitude by little (chain bench,
+--samples 0, schematic and extracted core). Pulling cmgate to vdd in
+power-down, to keep the loads off, was tried first and not kept: the pair's
+and tail's leakage then took the outputs to 2 mV at ff_hot (a power-down
+run on the schematic). The fix is a
+pair of nfet followers from vdd gated by pre, which lift the outputs to
+about a threshold under vdd during the precharge and are off in power-down
+and in operation. With them the outputs reach 0.97 V instead of 0.77 V
+0.6 us after enable (a copy of the chain bench that prints their level),
+and the error at tone_valid falls to 2.77 % at ss_cold (chain bench on
+commit 2a6b621). The wake-up from the floating state still ends further
+from final than it did from vdd.
