@@ -254,8 +254,8 @@ proc nfet_next {w l nf} {
 
 # Upright resistors at a 3 um pitch, given as length, upper and lower net.
 # Returns the x beyond the last one.
-proc resistors {x list} {
-    foreach {length upper lower} $list {
+proc resistors {x entries} {
+    foreach {length upper lower} $entries {
         resistor $x [expr {-$length/2.0 - 2.6}] $length $upper $lower
         set x [expr {$x + 3.0}]
     }

@@ -54,7 +54,7 @@ set x [resistors 1.0 [list \
     $res_sense  outn  cmout   $res_couple gaten cmin]]
 
 # ----------------------------------------------------------------------------
-#  nfets: mirror, tail, input pair, CMFB pair
+#  nfets: mirror, tail, input pair, output lift, CMFB pair
 # ----------------------------------------------------------------------------
 # The input pair is four halves in ABBA order around the shared tail net.
 set x_nfet [expr {$x + 1.5}]
