@@ -719,11 +719,11 @@ layout-pictures`).
 .. image:: integ_out_layout.png
    :width: 45 %
 
-integ covers 16,319 um2 (169.2 by 96.5 um) and integ_out 31,757 um2
-(283.4 by 112.1 um). The sequencer is routed by the kit's stock OpenROAD flow on
-sky130hd in a 60 by 60 um die (34 cells, 499 um2). The flow's own `make lvs`
-fails as installed, so the routed sequencer is not compared with its
-netlist by LVS.
+The bounding box of integ is 168.2 by 96.2 um (16,186 um2) and that of
+integ_out 283.4 by 112.0 um (31,757 um2). The sequencer is routed by the
+kit's stock OpenROAD flow on sky130hd in a 60 by 60 um die (34 cells,
+499 um2). The flow's own `make lvs` fails as installed, so the routed
+sequencer is not compared with its netlist by LVS.
 
 10. Changes to the published design
 ===================================
