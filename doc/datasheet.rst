@@ -418,6 +418,10 @@ missed.
 
 The error at tone_valid at ss_cold was 0.04 % with the outputs held at vdd
 in power-down (commit d894928), and the supply power at tt was 1.192 mW.
+Over 20 mismatch samples at tt (`--samples 20` on commit 2a6b621) HD2 is
+-63.3 dBc at worst and the amplitude 192.3 to 210.2 mVpp, both within
+their rows. The error at tone_valid reaches 6.54 % in sample 17, which no
+row judges yet (signoff/pending, flag_mismatch).
 
 5. Wake-up
 ==========

@@ -300,4 +300,5 @@ in signoff/pending.
        (doc/failures.rst entry 54).
      - LVS of integ and integ_out (signoff extract), Magic and KLayout DRC,
        and the chain at three corners with the extracted core. HD2 over
-       the mismatch samples: @HD2@.
+       20 mismatch samples at tt at worst -63.3 dBc (chain bench on commit
+       2a6b621, schematic and extracted core).
