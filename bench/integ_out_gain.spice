@@ -18,7 +18,6 @@ vvcm     vcm     0 {vcm}
 iit7     vdd     it7 10u
 vpreoff  preoff  0 0
 vprebon  prebon  0 {vdd}
-ven      en      0 {vdd}
 
 * ----------------------------------------------------------------------------
 *  Stage under test, receiver load, detector and ladder
@@ -29,7 +28,7 @@ ven      en      0 {vdd}
 vinp     inp     vcm dc 0 ac 0.5
 vinn     inn     vcm dc 0 ac 0.5 180
 
-xstage   vdd 0 inp inn vcm outp outn it7 vcm preoff prebon en  integ_out
+xstage   vdd 0 inp inn vcm outp outn it7 vcm preoff prebon integ_out
 rload    outp    outn 10k
 cloadp   outp    0 1p
 cloadn   outn    0 1p

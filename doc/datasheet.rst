@@ -38,7 +38,7 @@ output.
 -----------
 
 With en low every bias is off, the ladder is open, the sequencer is held in
-reset and the outputs are pulled to vss. When en rises, the master starts
+reset and the outputs are high impedance. When en rises, the master starts
 from its preset gate, the precharge switches hold every coupling node at its
 bias and the loop's control node is preset to the middle of its trim. The
 sequencer counts input cycles. pre falls after 8 cycles and releases the
@@ -124,7 +124,9 @@ The macro's pins are listed below.
    * - outp, outn
      - output
      - differential tone into 10 kOhm differential with 1 pF on each side,
-       common mode at vcm (about 1 V)
+       common mode at vcm (about 1 V). High impedance while en is low, so a
+       receiver terminated to its own common mode keeps its level
+       (section 6)
    * - tone_valid
      - output
      - high once the tone is within 5 % of its final amplitude
@@ -253,6 +255,12 @@ column names one. The results are listed in the table.
      - ff_hot
      -
      - powerdown, schematic and extracted core
+   * - Power-down current, receiver terminated to 0.9 V (uA)
+     - 1
+     - 0.517
+     - ff_hot
+     -
+     - powerdown on commit 2a6b621, schematic and extracted core
    * - Model HD3 against transistors (dB)
      - 3
      - 1.70
@@ -368,6 +376,57 @@ figures miss there and stand in signoff/pending. The stage tails keep only
 reaches 1.48 mW at that crossing, because the master's current follows f
 times the MIM capacitance.
 
+4.1 Redrawn core and high-impedance outputs
+-------------------------------------------
+
+The table above predates the common-centroid capacitors of section 9 and
+the high-impedance outputs of section 6. The chain bench with those changes
+gives the figures below (`signoff sim signoff/liftone.toml chain --corner C
+--samples 0`, commit 77eb936 at tt and ff_hot and 2a6b621 at ss_cold, which
+differ only in comments, schematic and extracted core). Every locked row of
+the chain is met, and the stretch row for 5 % of final by 2 us is still
+missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 12 14 14 12 12
+
+   * - Corner
+     - Amplitude (mVpp)
+     - HD3 (dBc)
+     - tone_valid (us)
+     - Error at tone_valid (%)
+     - Power (mW)
+     - Tail Vds (V)
+   * - tt
+     - 202.96
+     - -57.87
+     - 4.403
+     - 0.42
+     - 1.196
+     - 0.243
+   * - ss_cold
+     - 196.01
+     - -56.30
+     - 4.403
+     - 2.77
+     - 0.952
+     - 0.202
+   * - ff_hot
+     - 210.05
+     - -64.47
+     - 4.403
+     - 0.99
+     - 1.466
+     - 0.214
+
+The error at tone_valid at ss_cold was 0.04 % with the outputs held at vdd
+in power-down (commit d894928), and the supply power at tt was 1.192 mW.
+Over 20 mismatch samples at tt (`--samples 20` on commit 2a6b621) HD2 is
+-63.3 dBc at worst and the amplitude 192.3 to 210.2 mVpp, both within
+their rows. The error at tone_valid reaches 6.54 % in sample 17, which no
+row judges yet (signoff/pending, flag_mismatch).
+
 5. Wake-up
 ==========
 
@@ -415,6 +474,44 @@ cells included (sign-off run of commit a0bca9f). With en low every bias is
 off, the ladder is open and the sequencer is held in reset. clk_watch draws
 0.87 to 1.10 uA with the clock running and 3 to 28 nA with en low
 (clk_watch bench, schematic).
+
+With en low, outp and outn are high impedance. No device holds them, so
+into the 10 kOhm differential load alone they float where the leakage of
+the loads and the input pair leaves them, and a receiver whose termination
+has a common-mode path keeps its own level. The powerdown bench runs a
+second macro into a receiver terminated by 2 x 5 kOhm to 0.9 V. The supply
+currents of both macros with en low, and the level at which the first
+macro's outputs float at the end of the record, are listed below
+(powerdown bench on commit 2a6b621, schematic and extracted core). A run
+of the terminated case on commit d894928, when two pfets held the outputs
+at vdd, drew 224 uA at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 30 20
+
+   * - Corner
+     - Floating load (uA)
+     - Terminated to 0.9 V (uA)
+     - Floating level (V)
+   * - tt
+     - 0.0048
+     - 0.0048
+     - 0.92
+   * - ss_cold
+     - 0.0011
+     - 0.0011
+     - 0.78
+   * - ff_hot
+     - 0.517
+     - 0.517
+     - 0.43
+
+While pre is high, two nfet followers lift the outputs to about a threshold
+under vdd, close to their common mode, and they are off at any other time.
+Without them the outputs rise from below against refcm during the
+wake-up, and the amplitude error at tone_valid reached 4.75 % at ss_cold
+(doc/failures.rst entry 59).
 
 7. Model
 ========
@@ -563,15 +660,67 @@ below the tone.
 
 The core that is drawn is integ (stages 2 to 6 share one cell) and
 integ_out, with their capacitors and the bootstrapped switches inside them.
-Each is one Magic Tcl script from the kit's device generators
-(layout/integ.tcl, layout/integ_out.tcl), with the input pairs, the load
-pairs and the MIM capacitors drawn as common-centroid pairs. Both pass
-Magic's DRC and netgen's LVS in their own configurations (signoff/integ.toml,
-signoff/integ_out.toml), and their extracted netlists, with capacitance
-only, replace the schematics in every chain run. The other blocks are
-simulated as schematics with junction areas and estimated wire loads. The
-two cells are shown below (doc/integ_layout.png, doc/integ_out_layout.png,
-made by `make layout-pictures`).
+Each cell is one Magic Tcl script from the kit's device generators
+(layout/bootsw.tcl, layout/integ.tcl, layout/integ_out.tcl) that holds only
+its own placement, and the drawing helpers of all three are in
+layout/draw.tcl. Devices stand in rows on both sides of a channel of metal3
+tracks, one for each net, and every device pin reaches its track on metal2.
+The input pairs are four halves in ABBA order around the shared tail, and
+the two loads of each stage are one pfet whose drain fingers run in ABBA
+order.
+
+Every capacitor is made of equal MIM units in one row above the devices.
+The units of each pair stand mirrored about the centre of the row, so both
+sides of a pair share one centroid and a linear gradient across the row
+moves them alike. The units are listed below. A unit is at most 30 um on a
+side in the kit's generator, so C3 takes four units a side. Cc and C3 keep
+their former values within 0.1 % at typical, area and perimeter counted,
+and C3 is 3.89 pF on each side, the mean of the 3.83 and 3.96 pF that outp
+and outn had before. The row spreads each net over the cell and adds about
+10 fF of wiring to each integ output and its coupling nodes, which cost
+2.3 % of supply power at tt through the loop's trim. C2 is therefore 2.4 %
+under its former 1.5 pF, so that each output node keeps its loaded
+capacitance (doc/failures.rst entry 58).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 10 12 52
+
+   * - Cell
+     - Capacitor
+     - Units a side
+     - Unit (um)
+     - Row, left to right
+   * - integ
+     - C2, 1.464 pF
+     - 2
+     - 18.94
+     - C2p C2n Ccp Ccn Ccn Ccp C2n C2p
+   * - integ
+     - Cc, 1 pF
+     - 2
+     - 15.64
+     - as above
+   * - integ_out
+     - C3, 3.89 pF
+     - 4
+     - 21.87
+     - C3p C3n C3n C3p Ccp Ccn Ccn Ccp C3p C3n C3n C3p
+   * - integ_out
+     - Cc, 1 pF
+     - 2
+     - 15.64
+     - as above
+
+Both cells have no error in Magic's full rules or in the kit's KLayout deck
+(sky130A_mr.drc with its front-end, back-end and off-grid rules, one
+thread), and match their schematics in netgen (`signoff extract` on their
+own configurations, signoff/integ.toml and signoff/integ_out.toml), on
+commit 2a6b621. Their extracted netlists, with capacitance only, replace
+the schematics in every chain run. The other blocks are simulated as
+schematics with junction areas and estimated wire loads. The two cells are
+shown below (doc/integ_layout.png, doc/integ_out_layout.png, made by `make
+layout-pictures`).
 
 .. image:: integ_layout.png
    :width: 45 %
@@ -579,12 +728,11 @@ made by `make layout-pictures`).
 .. image:: integ_out_layout.png
    :width: 45 %
 
-The sign-off configurations of the drawn cells pass (SIGNOFF PASS each in
-the run of commit a0bca9f). integ covers 14,568 um2 and integ_out
-26,528 um2. The sequencer is routed by the kit's stock OpenROAD flow on
-sky130hd in a 60 by 60 um die (34 cells, 499 um2). The flow's own `make lvs`
-fails as installed, so the routed sequencer is not compared with its
-netlist by LVS.
+The bounding box of integ is 168.2 by 96.2 um (16,186 um2) and that of
+integ_out 283.4 by 112.0 um (31,757 um2). The sequencer is routed by the
+kit's stock OpenROAD flow on sky130hd in a 60 by 60 um die (34 cells,
+499 um2). The flow's own `make lvs` fails as installed, so the routed
+sequencer is not compared with its netlist by LVS.
 
 10. Changes to the published design
 ===================================
@@ -687,5 +835,5 @@ final by 2 us is missed at 2.70 us at tt (chain bench on commit 7226e8a).
 The output stage's gain with the detector and ladder on its outputs is
 2.70 at tt and 2.54 at ff_hot, under its 2.97 minimum (integ_out_gain
 bench on commit 7226e8a, extracted), and the chain's preset is recentred at
-stage 1 instead. The findings DR16, DR18, DR21 and DR22 of
+stage 1 instead. The findings DR16 and DR18 of
 doc/design_review.rst are not yet worked in.
