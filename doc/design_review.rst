@@ -259,11 +259,13 @@ in signoff/pending.
      - Mismatch sample 17 at tt raises tone_valid with the tone 5.05 % from
        final, and no row judges the samples' flag error.
      - serious
-     - The flag waits for lock_window (DR14). The preset recentring of
-       DR19, a project row on the samples' flag error and a drift check on
-       the chain record are not made yet.
-     - Listed in signoff/pending. A project row on valid_error_pct over
-       the 20 samples at tt.
+     - The chain record runs to 9 us, and the chain bench prints the
+       amplitude's drift a period over the last ten periods (drift_pct).
+       The flag waits for lock_window (DR14), and the preset lands within
+       10 % of final (DR19).
+     - Project rows settle_drift (at most 0.02 % a period at the three
+       corners), settle_drift_mismatch and wake_amplitude_mismatch (the
+       flag error of every one of the 20 samples at tt, at most 5 %).
    * - DR19
      - integ_out_gain is measured without the detector that loads the
        output stage, so the chain runs about 20 % under its design gain
@@ -280,8 +282,11 @@ in signoff/pending.
      - The power row leaves out the sequencer, which runs in Icarus and
        draws nothing in the chain bench.
      - moderate
-     - Made on commit 7226e8a. A kit-cell copy of the sequencer on the
-       macro's clk net adds about 3.5 uW at tt to the chain's power figure.
+     - The chain bench's post script runs the sequencer's kit-cell netlist
+       alone on the chain's corner and sample, locked and clocked at
+       10 MHz, and adds its supply (2.1 uW at tt) to the macro's for
+       power_mw. A copy inside the chain doubled its run time
+       (doc/failures.rst entry 56).
      - power at tt.
    * - DR21
      - In power-down two pfets tie outp and outn to vdd, which loads a
