@@ -17,7 +17,7 @@ ven    en     0 pwl(0 0 0.2u 0 0.21u {vdd})
 * ----------------------------------------------------------------------------
 *  Run
 * ----------------------------------------------------------------------------
-.save v(outp) v(outn) v(en) v(tone_valid) v(vdd) i(vdd) v(xdut.clk_ok)
+.save v(outp) v(outn) v(en) v(tone_valid) v(vdd) i(vdd) v(xdut.clk_ok) v(xdut.lock_ok)
 .tran 0.2n 7.5u 0 0.5n
 
 .control
@@ -29,10 +29,12 @@ set window_end = 7.5e-6
 alter @ibias[dc] = 0
 run
 meas tran valid_max   max v(tone_valid)     from=0.3u to=7.5u
+meas tran lock_ok_max max v(xdut.lock_ok)  from=0.3u to=7.5u
 meas tran clk_ok_min  min v(xdut.clk_ok)   from=1u   to=7.5u
-* envelope.spice linearizes into a new plot, so the two levels are kept
+* envelope.spice linearizes into a new plot, so the levels are kept
 * as strings.
 set nobias_valid  = "$&valid_max"
+set nobias_lock_ok = "$&lock_ok_max"
 set nobias_clk_ok = "$&clk_ok_min"
 .endc
 
@@ -45,6 +47,7 @@ set nobias_clk_ok = "$&clk_ok_min"
 if record_ok = 1
   echo "final_mvpp = $&final_mvpp"
   echo "nobias_valid_v = $nobias_valid"
+  echo "nobias_lock_ok_v = $nobias_lock_ok"
   echo "nobias_clk_ok_v = $nobias_clk_ok"
 end
 .endc

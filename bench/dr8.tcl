@@ -151,13 +151,13 @@ proc main {log_dir command commit netlist out_file corners} {
     set rule  [string repeat = [string length $title]]
     lappend lines $rule $title $rule
     lappend lines ""
-    lappend lines "tone_valid is cleared by clk_watch when the input clock stops and is\
-        meant to be gated by lock_window on the detector outputs, which is not yet in\
-        the macro (lock_ok is tied to en). Two variants of the chain\
-        bench test both paths. In the first, sq_in is held low from 4.9 to 7.9 us,\
-        after tone_valid has risen, and then runs again. tone_valid must fall\
-        within $limit(valid_fall_us) us, stay under $limit(stopped_valid_v) V while\
-        the clock is stopped, and rise again with the amplitude within\
+    lappend lines "tone_valid is cleared by clk_watch when the input clock stops, and it\
+        waits for lock_ok from lock_window, which reads vsig against vref and stays\
+        low without bias. Two variants of the chain bench test both paths. In the\
+        first, sq_in is held low from 4.9 to 7.9 us, after tone_valid has risen,\
+        and then runs again. tone_valid must fall within $limit(valid_fall_us) us,\
+        stay under $limit(stopped_valid_v) V while the clock is stopped, and rise\
+        again with the amplitude within\
         $limit(again_error_pct) % of final. In the second, ibias is open from the\
         start and tone_valid must stay under $limit(nobias_valid_v) V. The runs\
         simulate the $netlist netlist."

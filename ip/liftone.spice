@@ -12,6 +12,7 @@
 .include ip/rms_det.spice
 .include ip/loop_amp.spice
 .include ip/clk_watch.spice
+.include ip/lock_window.spice
 
 .subckt liftone vdd vss sq_in ibias en outp outn tone_valid
 
@@ -22,9 +23,7 @@ xbuf    vdd vss sq_in en sqp sqn clk phi1 phi2                           sq_buf
 xbias   vdd vss ibias en enb phi1 phi2 vsc it1 it2 it3 it4 it5 it6 it7
 +       itrim isum vcm ibdet ibloop                                      bias_gen
 xwatch  vdd vss clk en clk_ok                                           clk_watch
-* lock_ok is tied to en until lock_window reads the settled chain as
-* settled (doc/failures.rst, entry 45).
-xseq    vdd vss clk en clk_ok en pre_d hold_d valid_d                    liftone_seq
+xseq    vdd vss clk en clk_ok lock_ok pre_d hold_d valid_d               liftone_seq
 
 * Kit inverters buffer the sequencer outputs onto the switch gates.
 xipre1  pre_d   vss vss vdd vdd preb       sky130_fd_sc_hd__inv_2
@@ -51,6 +50,7 @@ x7      vdd vss o6p o6n cm6     outp outn   it7 vcm pre preb en          integ_o
 xladder vdd vss en refp refn refcm vsc                                   ref_ladder
 xdet    vdd vss outp outn refp refn refcm ibdet vsig vref pre preb hold holdb rms_det
 xloop   vdd vss vsig vref itrim isum ibloop pre preb hold holdb enb      loop_amp
+xwindow vdd vss vsig vref ibdet en pre hold holdb lock_ok                lock_window
 
 * ----------------------------------------------------------------------------
 *  Wire loads
@@ -60,5 +60,6 @@ Cw_preb  preb  vss 30f
 Cw_hold  hold  vss 10f
 Cw_holdb holdb vss 10f
 Cw_clk_ok  clk_ok  vss 5f
+Cw_lock_ok lock_ok vss 5f
 
 .ends liftone

@@ -84,10 +84,9 @@ proc kit_cells {names} {
 #  ngspice runs in the background
 # ----------------------------------------------------------------------------
 # The kit's models reject some geometries of the macro (the master core's
-# 4/2 pfets in four fingers at every corner, lock_window's 0.42/20 devices
-# at ss and -40 C), which ngspice's model check stops on. The check is off,
-# as in signoff's own runs, so the reference is the same circuit that the
-# chain bench runs (doc/failures.rst entry 52).
+# 4/2 pfets in four fingers at every corner), which ngspice's model check
+# stops on. The check is off, as in signoff's own runs, so the reference is
+# the same circuit that the chain bench runs (doc/failures.rst entry 52).
 spill [file join $dir .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 proc write_deck {name body} {

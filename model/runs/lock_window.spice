@@ -46,7 +46,7 @@ rsig     sig_src vsig 100k
 * ----------------------------------------------------------------------------
 *  Window, pins as in the macro
 * ----------------------------------------------------------------------------
-xwindow  vdd 0 vsig vref ibdet en lock_ok lock_window
+xwindow  vdd 0 vsig vref ibdet en preoff preoff prebon lock_ok lock_window
 xload    lock_ok 0 0 vdd vdd lock_okb sky130_fd_sc_hd__inv_1
 
 .control
