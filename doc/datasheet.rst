@@ -91,7 +91,7 @@ in rtl/. The blocks are listed below.
    * - clk_watch
      - missing-edge detector that clears the sequencer when the clock stops
    * - lock_window
-     - window comparator on vsig against vref (built, not yet in the macro)
+     - window comparator on vsig against vref, gating tone_valid
    * - liftone_seq
      - wake-up sequencer, precharge, hold and tone_valid counted in input
        cycles
@@ -330,10 +330,10 @@ column names one. The results are listed in the table.
      - clk_watch, schematic
    * - lock_window thresholds, vsig against vref (mV)
      - -4.6 to -2, 2 to 6.2
-     - -3.88, 3.38
-     -
-     - -3.88 to -2.88, 3.38 to 4.63
-     - lock_window, schematic
+     - -3.45, 4.55
+     - tt
+     - -3.85 to -2.95, 3.95 to 5.05
+     - lock_window on commit fbfe04f, schematic
    * - Sequencer testbench failures, unknown outputs
      - 0, 0
      - 0, 0
@@ -395,11 +395,19 @@ coupling nodes, which the loop does not see because hold is still high.
 
 A stopped input clock clears the sequencer. In the chain with the clock
 stopped for 3 us after tone_valid (`make dr8` at tt, doc/dr8.rst,
-schematic and extracted core), tone_valid falls 0.26 us after the last edge,
-stays low while the clock is stopped, and rises again 4.41 us after the
-clock returns, with the amplitude 0.03 % from final. With ibias open the
-macro still raises tone_valid, because lock_window is not yet in the macro
-(section 12).
+schematic and extracted core, commit fbfe04f), tone_valid falls 0.26 us
+after the last edge, stays low while the clock is stopped, and rises again
+4.41 us after the clock returns, with the amplitude 0.13 % from final. With
+ibias open lock_window reads "not settled" and tone_valid stays at 5 nV.
+
+lock_window compares vsig with vref through two lvt pfet pairs whose width
+ratios (1.094 and 1.071) set the thresholds at n VT ln of the ratio, so
+they follow the detector over process and temperature. Its loads are tied
+together and its tails are started from vdd while pre is high, and the ties
+are released when hold falls. In the chain with the window in (commit
+fbfe04f, schematic and extracted core) tone_valid rises at 4.40 us at tt,
+ss_cold and ff_hot, on the sequencer's count, with the amplitude 0.13 %,
+0.09 % and 0.72 % from final.
 
 6. Power and power-down
 =======================
@@ -671,10 +679,10 @@ run of commit a0bca9f, all four caught). They are listed below.
 12. Open items
 ==============
 
-signoff/pending lists what is not met. lock_window meets its own rows but does
-not read the settled chain as settled, so it is not in the macro, lock_ok
-is tied to en, and a tone with ibias open still raises tone_valid
-(doc/failures.rst entries 45 and 53). At the crossing with resistors low and
+signoff/pending lists what is not met. lock_window answers a step of the
+tone in more than 1 us, against the 1 us of its response row, and at
+ss_cold it does not read a tone stepped to zero as outside within 2 us
+(doc/failures.rst entry 59). At the crossing with resistors low and
 capacitors high the stage tails keep 0.168 V and the supply power is
 1.48 mW. The stretch row for the amplitude within 5 % of final by 2 us is
 missed at 3.30 us.

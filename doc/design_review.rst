@@ -89,9 +89,9 @@ the run or test that covers it. Runs are schematic unless named otherwise.
      - A counted tone_valid stays high over an absent tone.
      - moderate
      - Missing-edge detector and a window comparator on vsig against vref.
-     - clk_watch is in the macro, with its own bench and rows, and make dr8
-       shows tone_valid falling when the clock stops. lock_window is not
-       in the macro yet (DR14), listed in signoff/pending.
+     - clk_watch and lock_window are in the macro, each with its own bench
+       and rows. make dr8 at tt on commit fbfe04f shows tone_valid falling
+       when the clock stops and staying at 4.7 nV with ibias open.
    * - DR9
      - The sign-off run takes about 30 minutes, not 15.
      - moderate
@@ -207,13 +207,17 @@ in signoff/pending.
        rises. Its bench found the thresholds in DC near 0.35 V, while the
        chain holds vsig and vref near 0.51 V.
      - serious
-     - Not made in the macro yet. A trial biased the window within the
-       precharge and held tone_valid low with ibias open at tt, but widened
-       the thresholds to -8.1 and +8.7 mV at ss_cold (doc/failures.rst
-       entry 53).
-     - Listed in signoff/pending (missing_edge_detector). The
-       lock_window bench from enable, the chain with the window in and
-       make dr8 at the three corners, once it is in.
+     - The window is in the macro on commit fbfe04f. Its tails start from
+       vdd while pre is high and its loads are tied until hold falls, its
+       lvt pairs keep their headroom at ss_cold, and its thresholds come
+       from width ratios and a second stage that compares the two mirror
+       nodes (doc/failures.rst entries 53 to 58). Its response to a step
+       of the tone is over 1 us (entry 59).
+     - The lock_window bench from enable on the detector and ladder at
+       tt, ss_cold and ff_hot, with the 20 mismatch samples at tt; the
+       chain bench at the three corners (tone_valid at 4.40 us on the
+       count); make dr8 at tt. The response row is listed in
+       signoff/pending.
    * - DR15
      - The model is compared with a transistor record that has not
        settled. At ff_hot the 1.5 us reference gives -53.3 dBc of HD3

@@ -731,3 +731,83 @@ Through the precharge and hold the trial's bench also showed vsig and vref
 60 to 120 mV apart and 0.2 to 0.3 V above their final level, settling
 about 1 us after hold falls, because the detector's gates follow refcm,
 which takes about 2 us to recover.
+
+The window went into the macro on commit fbfe04f with a second stage that
+compares oh with dh through equal devices and a pfet mirror, so the trip no
+longer rests on a current ratio (entries 54 to 59 give the steps). The
+chain bench met its rows at tt, ss_cold and ff_hot with tone_valid at
+4.40 us on the sequencer's count (0.13, 0.09 and 0.72 % from final), and
+make dr8 at tt kept tone_valid at 4.7 nV with ibias open (schematic with
+integ and integ_out extracted).
+
+54. Window preset switch leaking on one side
+============================================
+
+With the load preset switch on dh alone, the lock_window thresholds at
+ff_hot came out 1.7 mV wider on each side than the pair's own balance
+(-5.65 and +6.35 mV, design run at the chain's 0.61 V). The off pfet switch
+of 0.15 um leaked a few nA into dh at 85 C. The switches now sit on both
+nodes and every switch and power-down device of the block is 0.5 um long,
+after which the thresholds follow the pair within 0.1 mV at the three
+corners.
+
+55. Window bleed current and offset
+===================================
+
+A matched 12 to 25 nA bleed from pb into dh and oh, meant to keep the
+starved side alive while vsig and vref stand apart, raised the threshold
+sigma of 40 mismatch samples at tt from about 1.0 to 1.5 mV (design runs
+of the block alone). The narrow 0.5/20 pfets match poorly at that current.
+The bleed was removed, and the load tie of entry 57 does its work.
+
+56. Window pair without headroom at ss_cold
+===========================================
+
+At ss_cold a pfet_01v8 pair of 500 um2 at 0.15 uA needs 1.1 V of Vsg, so
+with vsig and vref at 0.40 V the tail kept 0.2 V and carried 65 nA of its
+0.3 uA, and while the detector outputs stand 0.3 V high through the
+precharge the pair was off. The loads then recovered with a time constant
+near 2 us. The pair is now pfet_01v8_lvt (0.66 V of Vsg at ss_cold), the
+tail carries its full 0.4 uA, and the thresholds at the three corners are
+-3.45 and +4.55 mV at tt, -2.95 and +3.95 mV at ss_cold and -3.85 and
++5.05 mV at ff_hot (lock_window bench, commit fbfe04f, schematic). The
+kit's model check accepts every geometry of the block at the three
+corners.
+
+57. Window mirror node held at vss after a preset
+=================================================
+
+A preset that fed dh and oh from a separate copy of the bias while pre or
+hold was high left dh 0.2 V above its level. When the preset ended, MH4
+mirrored the excess and ran oh to vss, from where the 40 nA of its diode
+took 3 to 5 us to bring it back, so lock_ok was wrong until well after the
+sequencer's count. oh is now only tied to dh while hold is high, so the
+four load devices share the pair's own current, which is each one's share
+at balance, and oh and dh are within 1 mV of their level when hold falls.
+
+58. Window bias too late for the precharge
+==========================================
+
+ibn is the gate of the detector's diode and of its two tails, about 4 pF
+fed by 2 uA, and it comes up about 1 us after enable, near the end of the
+precharge, so a start-up copy from ibn did nothing. While pre is high pb
+is now pulled from two long nfets on vdd, which runs the tails at several
+microamperes and charges the loads within the precharge.
+
+59. Window response over 1 us
+=============================
+
+In the lock_window bench (commit fbfe04f, schematic) lock_ok does not rise
+within 1 us of the tone returning into the window at tt, ss_cold or
+ff_hot, and at ss_cold it does not fall within 2 us of the tone stepping
+to zero. The mirror node oh and the diode node dh each settle with about
+0.3 us, because the load devices (40 um2 for the matching) carry 0.2 uA
+and the clamp on oh, which bounds it upward, sets a gain of only about 6
+over dh. A step of 9 mV moved oh against dh with a time constant near
+0.5 us. A second stage of equal area on oh and dh keeps the threshold
+sigma at 1.0 and 1.3 mV (20 samples at tt, worst -1.95 and +1.35 mV
+against the 1.2 mV rows), so its inputs cannot be made smaller. oh has no
+lower bound, so a tone far inside one threshold leaves that comparator
+slow to turn. Open. A bounded second stage with more gain, or more current
+in the loads, is the next step. The chain meets its wake
+rows because vsig settles on vref more than 1 us before the count ends.

@@ -47,7 +47,7 @@ ip/, and the sequencer is SystemVerilog in rtl/.
 | bias_gen | switched-capacitor constant-gm master, trim sum, stage 1's switched current, 10 uA input mirror, vcm replica, enable gating |
 | bootsw | bootstrapped nfet switch for nodes between 0.8 V and 1.3 V (drawn inside integ and integ_out) |
 | clk_watch | missing-edge detector, two res_high_po and MIM ramps that clear the sequencer when the clock stops for about three periods |
-| lock_window | window comparator on vsig against vref that reads "not settled" far from lock or with no bias (not yet in the macro, lock_ok is tied to en) |
+| lock_window | window comparator on vsig against vref that reads "not settled" far from lock or with no bias, and gates tone_valid through lock_ok |
 | liftone_seq | wake-up sequencer: precharge, hold and tone_valid, counted in input cycles |
 
 ## 2. Results
