@@ -269,7 +269,10 @@ in signoff/pending.
        10 % of final (DR19).
      - Project rows settle_drift (at most 0.02 % a period at the three
        corners), settle_drift_mismatch and wake_amplitude_mismatch (the
-       flag error of every one of the 20 samples at tt, at most 5 %).
+       flag error of every one of the 20 samples at tt, at most 5 %). On
+       commit cef69fc the 20 samples gave a flag error of 0.11 to 1.02 %
+       and a drift of at most 0.002 % a period (chain bench, 20 samples at
+       tt, schematic and extracted core).
    * - DR19
      - integ_out_gain is measured without the detector that loads the
        output stage, so the chain runs about 20 % under its design gain
