@@ -243,12 +243,18 @@ in signoff/pending.
        high. The tone settles toward 162.5 mVpp and tone_valid rises with
        the amplitude 10.1 % from final.
      - serious
-     - Not made yet. The trim is to be centred and sized from the
-       amplitude at mid-trim over every crossing of process, supply,
-       temperature and passives, and the chain bench is to print the trim
-       position at lock.
-     - Listed in signoff/pending. A crossings run over every combination,
-       and a project row on the trim position at lock.
+     - Partly made. The chain bench prints trim_position, and make
+       crossings runs the chain at the 32 crossings of process, supply,
+       temperature and passives besides the five in use. On commit cef69fc
+       the trim locks between 0.30 and 0.87 of its range at all 37, and
+       the failing case now settles at 193.6 mVpp with the trim at 0.70.
+       At five hot crossings tone_valid still rises 6.6 to 18.0 % from
+       final, at four of them with the loop still settling at 9 us, and
+       the crossings with res_high_po low lose tail headroom and draw up to
+       2.0 mW (doc/failures.rst entry 66).
+     - trim_position at the three corners (0.41, 0.52 and 0.49 on commit
+       cef69fc), doc/crossings.rst, and the crossing rows of
+       signoff/pending.
    * - DR17
      - Power (1.192 mW against 1.2 mW at tt) and tail headroom (0.2025 V
        against 0.2 V at ss_cold) have about 1 % margin.

@@ -939,3 +939,25 @@ lower bound, so a tone far inside one threshold leaves that comparator
 slow to turn. Open. A bounded second stage with more gain, or more current
 in the loads, is the next step. The chain meets its wake
 rows because vsig settles on vref more than 1 us before the count ends.
+
+66. Slow lock and master spread at the hot crossings
+====================================================
+
+make crossings on commit cef69fc ran the chain bench at every crossing of
+process (ss, ff), supply (1.71, 1.89 V), temperature (-40, 85 C) and
+passives (both low, both high, each skewed), 37 corners with the five in
+use. The trim locked between 0.30 and 0.87 of its range everywhere, so it
+no longer runs out, but five hot crossings raised tone_valid 6.6 to 18.0 %
+from final against the 5 % of wake_amplitude. At four of them the
+amplitude still moved 0.05 to 0.11 % a period at 9 us, so the loop had not
+settled when the sequencer's count ended, and the window let the tone
+through because its lower threshold sits at 0.7 to 0.88 of the locked
+amplitude. Every crossing with res_high_po low ran the master high: the
+tails kept 0.119 V at ss, 1.71 V, 85 C with capacitors high, and the
+supply reached 2.0 mW at 1.89 V there, because the core's res_high_po
+share sets a current that rises as the sheet resistance falls. The preset
+landed from -41 to +42 % of final across the crossings. The next step is
+to cut the master's spread with res_high_po where it arises, then to speed
+the loop's last approach at the hot crossings. The misses are listed in
+signoff/pending.
+
