@@ -247,7 +247,7 @@ in signoff/pending.
        crossings runs the chain at the 32 crossings of process, supply,
        temperature and passives besides the five in use. On commit cef69fc
        the trim locks between 0.30 and 0.87 of its range at all 37, and
-       the failing case now settles at 193.6 mVpp with the trim at 0.70.
+       the failing case now reaches 193.6 mVpp at 9 us with the trim at 0.70.
        At five hot crossings tone_valid still rises 6.6 to 18.0 % from
        final, at four of them with the loop still settling at 9 us, and
        the crossings with res_high_po low lose tail headroom and draw up to
