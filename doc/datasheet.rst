@@ -368,64 +368,16 @@ below (doc/amplitude.png, made by `make plots` from that run).
 
 .. image:: amplitude.png
 
-At the five crossings (`make crossings` on commit cb53871,
-doc/crossings.rst, schematic and extracted core) the amplitude stays
-within 191.8 to 208.0 mVpp and the error at tone_valid within 2.5 %. Two
-figures miss there and stand in signoff/pending. The stage tails keep only
-0.168 V with resistors low and capacitors high, and the supply power
-reaches 1.48 mW at that crossing, because the master's current follows f
-times the MIM capacitance.
-
-4.1 Redrawn core and high-impedance outputs
--------------------------------------------
-
-The table above predates the common-centroid capacitors of section 9 and
-the high-impedance outputs of section 6. The chain bench with those changes
-gives the figures below (`signoff sim signoff/liftone.toml chain --corner C
---samples 0`, commit 77eb936 at tt and ff_hot and 2a6b621 at ss_cold, which
-differ only in comments, schematic and extracted core). Every locked row of
-the chain is met, and the stretch row for 5 % of final by 2 us is still
-missed.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 14 12 14 14 12 12
-
-   * - Corner
-     - Amplitude (mVpp)
-     - HD3 (dBc)
-     - tone_valid (us)
-     - Error at tone_valid (%)
-     - Power (mW)
-     - Tail Vds (V)
-   * - tt
-     - 202.96
-     - -57.87
-     - 4.403
-     - 0.42
-     - 1.196
-     - 0.243
-   * - ss_cold
-     - 196.01
-     - -56.30
-     - 4.403
-     - 2.77
-     - 0.952
-     - 0.202
-   * - ff_hot
-     - 210.05
-     - -64.47
-     - 4.403
-     - 0.99
-     - 1.466
-     - 0.214
-
-The error at tone_valid at ss_cold was 0.04 % with the outputs held at vdd
-in power-down (commit d894928), and the supply power at tt was 1.192 mW.
-Over 20 mismatch samples at tt (`--samples 20` on commit 2a6b621) HD2 is
--63.3 dBc at worst and the amplitude 192.3 to 210.2 mVpp, both within
-their rows. The error at tone_valid reaches 6.54 % in sample 17, which no
-row judges yet (signoff/pending, flag_mismatch).
+The chain bench was run at 37 crossings of process, supply, temperature
+and passives (`make crossings` on commit cef69fc, doc/crossings.rst,
+schematic and extracted core), whose netlists are those of the sign-off
+run. The trim locks between 0.30 and 0.87 of its range at every crossing,
+the amplitude stays within 181.8 to 225.9 mVpp, HD3 within -49.4 dBc and
+tone_valid rises 4.40 us after enable everywhere. Five hot crossings raise
+tone_valid 6.6 to 18.0 % from final, against the 5 % of the wake rows, and
+every crossing with res_high_po low loses tail headroom (0.119 V at worst)
+and power (2.0 mW at worst, 1.36 mW at tt with resistors low and
+capacitors high). These misses stand in signoff/pending.
 
 5. Wake-up
 ==========
@@ -835,13 +787,12 @@ run of commit a0bca9f, all four caught). They are listed below.
 signoff/pending lists what is not met. lock_window answers a step of the
 tone in more than 1 us, against the 1 us of its response row, and at
 ss_cold it does not read a tone stepped to zero as outside within 2 us
-(doc/failures.rst entry 65). At the crossing with resistors low and
-capacitors high the stage tails keep 0.168 V and the supply power is
-1.48 mW (commit cb53871). The stretch row for the amplitude within 5 % of
-final by 2 us is missed at 2.70 us at tt (chain bench on commit 7226e8a).
-
-The output stage's gain with the detector and ladder on its outputs is
-2.70 at tt and 2.54 at ff_hot, under its 2.97 minimum (integ_out_gain
-bench on commit 7226e8a, extracted), and the chain's preset is recentred at
-stage 1 instead. The findings DR16 and DR18 of
-doc/design_review.rst are not yet worked in.
+(doc/failures.rst entry 65). The output stage's gain with the detector and
+ladder on its outputs is 2.69 at tt, under its 2.97 minimum (integ_out_gain
+bench, extracted), and the chain's preset is recentred at stage 1 instead.
+At five hot crossings tone_valid rises more than 5 % from final, and the
+crossings with res_high_po low lose tail headroom and power (section 4,
+doc/failures.rst entry 66), so the master's spread over the sheet
+resistance and the loop's last approach at 85 C remain to be worked in
+(DR16). The stretch row for the amplitude within 5 % of final by 2 us is
+missed at every corner.

@@ -961,3 +961,16 @@ to cut the master's spread with res_high_po where it arises, then to speed
 the loop's last approach at the hot crossings. The misses are listed in
 signoff/pending.
 
+67. Window pairs leaking in power-down
+======================================
+
+The sign-off run of commit cd1d45b on a clean clone gave 1.92 uA of
+power-down current at ff_hot, against the 1 uA of the powerdown row and
+0.517 uA before the window joined the macro, with the receiver floating and
+terminated alike. With en low the window held its tail nodes at vdd and its
+load nodes at vss, so the four wide lvt input devices stood with 1.8 V
+across them and leaked about 1.4 uA at 85 C. The tails are now tied to vss
+with the loads, so the pairs see no voltage in power-down. The powerdown
+bench at ff_hot then reads 0.517 uA, and the window's bench keeps its
+thresholds to 0.01 mV at the three corners.
+

@@ -38,12 +38,14 @@ XMS3  psm   vdd   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=20   ad=0.15 as=0.15 
 *  Power-down
 * ----------------------------------------------------------------------------
 * Every node between two off devices is tied while en is low. Left floating
-* they kept the chain's operating point from converging at ss_cold.
+* they kept the chain's operating point from converging at ss_cold. The
+* tails go to vss with the loads, because with the tails at vdd the lvt
+* pairs leaked 1.4 uA at ff_hot with 1.8 V across them.
 XMEP  enb   en    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMEN  enb   en    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMZB  pb    en    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMZH  th    en    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMZL  tl    en    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMZH  th    enb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMZL  tl    enb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMZMH mh    en    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMZML ml    en    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMZS  ps    enb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.4 ps=1.4
