@@ -169,20 +169,15 @@ and -40 C with typical passives, ff at 1.71 V and 85 C, ff at 1.89 V and
 4. Results
 ==========
 
-The figures below come from the sign-off run of commit a90d465 on a clean
-clone (`.ci/run`, which runs `signoff run signoff/liftone.toml`, 42 minutes
-on 8 cores, verdict SIGNOFF PASS with 38 of 38 spec items passed). Its
-netlists in ip/ differ from those of commit a0bca9f only by wire loads in
-clk_watch and a comment, and that sign-off gave the same figures. Rows whose
-source names commit 7226e8a come instead from single runs of that commit
-(`signoff sim signoff/liftone.toml BENCH --corner C --samples 0` at each
-corner), which recentred the master and stage 1 and counts the sequencer's
-kit cells in the supply power. Every
-block is a schematic with junction areas and estimated wire loads, except
-integ, integ_out and the bootsw inside them, which are extracted from their
-layout with capacitance only; signoff's verdict lines call these runs
-"schematic". A row is judged at tt, ss_cold and ff_hot unless its corner
-column names one. The results are listed in the table.
+The figures below come from the sign-off run of commit 141808e on a clean
+clone (`.ci/run`, which runs `signoff run signoff/liftone.toml`, 35
+minutes on 8 cores, verdict SIGNOFF OPEN with every row met except lock_window's response row, which is in signoff/pending). Every block is a schematic with junction
+areas and estimated wire loads, except integ, integ_out and the bootsw
+inside them, which are extracted from their layout with capacitance only;
+signoff's verdict lines call these runs "schematic". A row is judged at tt,
+ss_cold and ff_hot unless its corner column names one, and the chain's
+power includes the sequencer's kit cells through the chain bench's post
+script. The results are listed in the table.
 
 .. list-table::
    :header-rows: 1
@@ -198,173 +193,209 @@ column names one. The results are listed in the table.
      - 170 to 230
      - 210.5
      - ff_hot
-     - 196.1 to 210.5
-     - chain on commit 7226e8a, schematic and extracted core
+     - 196.2 to 210.5
+     - chain
    * - HD3 (dBc)
      - -40
      - -55.2
      - ss_cold
-     - -68.9 to -55.2
-     - chain on commit 7226e8a, schematic and extracted core
+     - -68.6 to -55.2
+     - chain
    * - HD3 at tt, stretch (dBc)
      - -48
-     - -56.9
+     - -57.0
      - tt
-     -
-     - chain on commit 7226e8a, schematic and extracted core
+     - 
+     - chain
    * - HD2, worst of 20 mismatch samples (dBc)
      - -45
-     - -64.4
+     - -60.9
      - tt
-     - -79.4 to -64.4
-     - chain, schematic and extracted core
+     - -82.8 to -60.9
+     - chain
    * - Amplitude of 20 mismatch samples (mVpp)
      - 178.9 to 219
-     - 189.6
+     - 210.4
      - tt
-     - 189.6 to 207.7
-     - chain, schematic and extracted core
+     - 193.0 to 210.4
+     - chain
    * - Enable to tone_valid (us)
      - 5
      - 4.40
      - ss_cold
      - 4.40 to 4.40
-     - chain, schematic and extracted core
+     - chain
    * - Amplitude error at tone_valid (%)
      - 5
-     - 0.27
+     - 1.18
+     - ss_cold
+     - 0.15 to 1.18
+     - chain
+   * - Error at tone_valid, 20 mismatch samples (%)
+     - 5
+     - 0.99
      - tt
-     - 0.14 to 0.27
-     - chain on commit 7226e8a, schematic and extracted core
+     - 0.06 to 0.99
+     - chain
+   * - Amplitude when hold falls against final (%)
+     - -10 to 10
+     - 6.3
+     - tt
+     - -6.0 to 6.3
+     - chain
+   * - Drift at the end of the record (% a period)
+     - 0.02
+     - 0.0008
+     - ss_cold
+     - 
+     - chain
+   * - Trim position at lock
+     - 0.1 to 0.9
+     - 0.41
+     - tt
+     - 0.41 to 0.52
+     - chain
    * - Enable to 5 % of final, stretch (us)
      - 2
-     - 2.70, missed
-     - tt
-     - 2.40 to 2.70
-     - chain on commit 7226e8a, schematic and extracted core
-   * - Supply power (mW)
+     - 3.29, missed
+     - ss_cold
+     - 2.00 to 3.29
+     - chain
+   * - Supply power with the sequencer (mW)
      - 1.2
-     - 1.107
+     - 1.111
      - tt
-     -
-     - chain on commit 7226e8a with the sequencer's kit cells, schematic
-       and extracted core
+     - 
+     - chain
    * - Power-down current (uA)
      - 1
      - 0.517
      - ff_hot
-     -
-     - powerdown, schematic and extracted core
+     - 
+     - powerdown
    * - Power-down current, receiver terminated to 0.9 V (uA)
      - 1
      - 0.517
      - ff_hot
-     -
-     - powerdown on commit 2a6b621, schematic and extracted core
+     - 
+     - powerdown
    * - Model HD3 against transistors (dB)
      - 3
-     - 1.70
+     - 1.96
      - ff_hot
-     - 0.34 to 1.70
-     - model bench on commit dd9e8fe, model against schematic and
-       extracted core, see section 7
+     - 0.14 to 1.96
+     - model bench, model against schematic and extracted core, section 7
    * - Tail Vds at ss_cold (V)
      - 0.2 min
      - 0.269
      - ss_cold
-     -
-     - chain on commit 7226e8a, schematic and extracted core
+     - 
+     - chain
    * - CMFB phase margin, worst OTA (deg)
      - 60 min
-     - 66.3
+     - 65.9
      - ff_hot
-     - 66.3 to 86.8
-     - cmfb on commit 7226e8a, schematic and extracted core
+     - 65.9 to 86.8
+     - cmfb
    * - Loop overshoot after a reference step (%)
      - 10
-     - 0.19
-     - tt
-     - 0.07 to 0.19
-     - loop on commit 7226e8a, schematic and extracted core
+     - 0.08
+     - ss_cold
+     - 0.02 to 0.08
+     - loop
    * - Loop from either rail to 5 % of final (us)
      - 5
      - 3.09
-     - ff_hot
-     - 1.39 to 3.09
-     - startup on commit 7226e8a, schematic and extracted core
+     - tt
+     - 1.49 to 3.09
+     - startup
    * - Linear stage, 2 MHz over 10 MHz gain
      - 1.3
-     - 1.225
+     - 1.228
      - ss_cold
-     - 0.840 to 1.225
-     - stage, extracted
+     - 0.839 to 1.228
+     - stage
    * - Precharge switch on-resistance (kOhm)
      - 5
      - 1.15
      - ss_cold
      - 1.04 to 1.15
-     - stage, extracted
-   * - Master ripple at 10 and 20 MHz (%)
-     - 0.8, 1.8
-     - 0.052, 0.218
-     -
-     -
-     - master on commit 7226e8a, schematic
+     - stage
    * - Master within 1 % of final (us)
      - 1.0
      - 0.7
      - ss_cold
      - 0.3 to 0.7
-     - master on commit 7226e8a, schematic
+     - master
    * - Master tail at mid-trim (uA)
      - 20 to 45
      - 25.6
      - ss_cold
      - 25.6 to 35.7
-     - master on commit 7226e8a, schematic
+     - master
+   * - Master ripple at 10 and 20 MHz (%)
+     - 0.8, 1.8
+     - 0.052, 0.218
+     - 
+     - 
+     - master
    * - Op-amp input and tail headroom (V)
      - 0.1 min
      - 0.203, 0.176
      - ss_cold
-     -
-     - opamp, schematic
+     - 
+     - opamp
    * - Loop net offset, sigma of 20 samples (mV)
      - 0.6
      - 0.289
      - tt
-     -
-     - offset, schematic
+     - 
+     - offset
    * - clk_watch time-out (input periods)
      - 2 to 5
-     - 2.40
+     - 2.42
      - ff_hot
-     - 2.40 to 3.66
-     - clk_watch, schematic
+     - 2.42 to 3.68
+     - clk_watch
    * - lock_window thresholds, vsig against vref (mV)
      - -4.6 to -2, 2 to 6.2
-     - -3.45, 4.55
-     - tt
+     - -3.85, 5.05
+     - ff_hot
      - -3.85 to -2.95, 3.95 to 5.05
-     - lock_window on commit fbfe04f, schematic
+     - lock_window
+   * - lock_window thresholds, worst of 20 mismatch samples (mV)
+     - -1.2 max, 1.2 min
+     - -1.95, 1.35
+     - tt
+     - 
+     - lock_window
+   * - lock_window response to a step into the window (us)
+     - 1
+     - not measured
+     - 
+     - 
+     - lock_window, listed in signoff/pending
    * - Sequencer testbench failures, unknown outputs
      - 0, 0
      - 0, 0
      - tt
-     -
+     - 
      - logic bench, model and RTL and kit cells
    * - Routed sequencer violations, setup and hold slack (ns)
      - 0, 0 min, 0 min
      - 0, 77.28, 0.198
      - slow, fast
-     -
+     - 
      - flow, routed kit cells
 
 The 60-sample mismatch run (`make mismatch` on commit e8005f6,
 doc/mismatch.rst, schematic and extracted core, ahead of the master filter
 and start-up changes) gives 192.4 to 213.2 mVpp with a sigma of 2.35 % and
-HD2 at worst -61.2 dBc, with no sample outside its limits. The amplitude
-over the corners and the 20 mismatch samples of the sign-off run is plotted
-below (doc/amplitude.png, made by `make plots` from that run).
+HD2 at worst -61.2 dBc, with no sample outside its limits. It has not been
+rerun on the present netlists. The amplitude over the corners and the 20
+mismatch samples of the sign-off run of commit a0bca9f is plotted below
+(doc/amplitude.png, made by `make plots` from that run, ahead of the
+changes to the master, stage 1, the drawn core and the window).
 
 .. image:: amplitude.png
 
@@ -427,10 +458,9 @@ ss_cold and ff_hot, on the sequencer's count, with the amplitude 0.13 %,
 6. Power and power-down
 =======================
 
-The macro draws 1.107 mW from its supply at tt with the tone running and
-the sequencer's kit cells counted (chain bench on commit 7226e8a), and
-0.517 uA at ff_hot with en low, bias pin excluded and the sequencer's kit
-cells included (sign-off run of commit a0bca9f). With en low every bias is
+The macro draws 1.111 mW from its supply at tt with the tone running and
+the sequencer's kit cells counted, and 0.517 uA at ff_hot with en low, bias
+pin excluded and the sequencer's kit cells included (section 4). With en low every bias is
 off, the ladder is open and the sequencer is held in reset. clk_watch draws
 0.87 to 1.10 uA with the clock running and 3 to 28 nA with en low
 (clk_watch bench, schematic).
@@ -442,7 +472,9 @@ has a common-mode path keeps its own level. The powerdown bench runs a
 second macro into a receiver terminated by 2 x 5 kOhm to 0.9 V. The supply
 currents of both macros with en low, and the level at which the first
 macro's outputs float at the end of the record, are listed below
-(powerdown bench on commit 2a6b621, schematic and extracted core). A run
+(powerdown bench on commit 2a6b621, schematic and extracted core, before
+the window joined the macro; at ff_hot the sign-off run of section 4 and
+a run on commit 141808e give the same 0.517 uA). A run
 of the terminated case on commit d894928, when two pfets held the outputs
 at vdd, drew 224 uA at ff_hot.
 
@@ -507,11 +539,11 @@ enable at 0.2 us to 7.5 us as in the chain bench. Both records are read
 over their last ten periods, and the bench fails on a record whose
 amplitude moves 0.2 % a period or more there. The block runs run in
 parallel with the chain, so one corner takes about 4 minutes of wall time,
-one chain run. The agreement at each corner is listed below (`signoff sim
-signoff/liftone.toml model --corner C`, commit dd9e8fe, model against
-schematic and extracted core). ff_low_hot is the crossing at ff, 1.71 V,
-85 C with passives low (`signoff sim bench/crossings.toml model --corner
-ff_low_hot --samples 0`).
+one chain run. The agreement at each corner is listed below (sign-off run
+of commit 141808e, section 4, model against schematic and extracted core).
+ff_low_hot is the crossing at ff, 1.71 V, 85 C with passives low, run on
+the earlier commit dd9e8fe (`signoff sim bench/crossings.toml model
+--corner ff_low_hot --samples 0`).
 
 .. list-table::
    :header-rows: 1
@@ -524,36 +556,34 @@ ff_low_hot --samples 0`).
      - HD3 difference (dB)
      - Limit (dB)
    * - tt
-     - -57.24
-     - -57.86
-     - -0.0012
-     - 0.62
+     - -56.84
+     - -56.98
+     - -0.0015
+     - 0.140
      - 3
    * - ss_cold
-     - -56.63
-     - -56.28
-     - -0.0057
-     - 0.34
+     - -55.86
+     - -55.23
+     - 0.0045
+     - 0.627
      - 3
    * - ff_hot
-     - -66.28
-     - -64.58
-     - 0.0014
-     - 1.70
+     - -70.57
+     - -68.60
+     - -0.0023
+     - 1.964
      - 3
-   * - ff_low_hot
+   * - ff_low_hot, commit dd9e8fe
      - -64.38
      - -62.22
      - 0.0437
      - 2.16
      - 3
 
-The model bench's reference agrees with the chain bench, which reads the
-same record with ngspice's fourier. In the sign-off run of commit a90d465
-(schematic and extracted core) the two gave -57.86 and -57.87 dBc at tt,
--56.28 and -56.28 dBc at ss_cold, and -64.58 and -64.60 dBc at ff_hot,
-within 0.02 dB, and the model bench gave 0.62, 0.34 and 1.70 dB of HD3
-difference, as on commit dd9e8fe.
+The model bench's reference agrees with the chain bench, which reads its
+own 9 us record with ngspice's fourier. In the same sign-off run the chain
+bench gave -56.99, -55.24 and -68.56 dBc at tt, ss_cold and
+ff_hot, against the reference's -56.98, -55.23 and -68.60 dBc.
 
 The spectrum of the model at tt over 1,000 tone periods (`make spectrum`,
 doc/spectrum.rst, model) is listed below and plotted in doc/spectrum.png.
@@ -757,7 +787,7 @@ from the ladder, so the triangle rests on a capacitor ratio and the supply.
 
 Four deliberate test bugs are applied to copies of the project by the
 sign-off run, and each is caught by a row that passes without it (sign-off
-run of commit a0bca9f, all four caught). They are listed below.
+run of commit 141808e, all four caught). They are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -788,8 +818,8 @@ signoff/pending lists what is not met. lock_window answers a step of the
 tone in more than 1 us, against the 1 us of its response row, and at
 ss_cold it does not read a tone stepped to zero as outside within 2 us
 (doc/failures.rst entry 65). The output stage's gain with the detector and
-ladder on its outputs is 2.69 at tt, under its 2.97 minimum (integ_out_gain
-bench, extracted), and the chain's preset is recentred at stage 1 instead.
+ladder on its outputs is 2.53 to 2.97 over the three corners, under its
+2.97 minimum (integ_out sign-off, extracted), and the chain's preset is recentred at stage 1 instead.
 At five hot crossings tone_valid rises more than 5 % from final, and the
 crossings with res_high_po low lose tail headroom and power (section 4,
 doc/failures.rst entry 66), so the master's spread over the sheet

@@ -54,33 +54,26 @@ ip/, and the sequencer is SystemVerilog in rtl/.
 
 doc/datasheet.rst gives every figure with its limit, corner, run and
 netlist. The main figures below come from the sign-off run of commit
-a90d465 on a clean clone (`.ci/run`, 42 minutes on 8 cores, verdict SIGNOFF
-PASS with 38 of 38 spec items and the three faults caught), with every
+141808e on a clean clone (`.ci/run`, 35 minutes on 8 cores), with every
 block a schematic except integ and integ_out, which are extracted from
-their layout. The netlists in ip/ differ from those of commit a0bca9f only
-by wire loads in clk_watch and a comment, and its sign-off gave the same
-figures. Commit 7226e8a recentred the master and stage 1 and counts the
-sequencer's kit cells in the supply power, and the datasheet gives its
-chain and master figures (1.107 mW at tt). The master core's pfets were
-once thought to sit in a model geometry that the kit rejects, but that
-came from a check run without the kit's ngbehavior=hsa (doc/failures.rst
-entry 52). signoff/pending lists what is not built or not met.
+their layout. Its verdict is SIGNOFF OPEN. Every row of liftone is met
+except lock_window's response row, which is not measured, and integ_out's
+gain on the detector's load misses at all three corners. Both stand in
+signoff/pending with the other misses and the parts not yet built.
 
 | Figure | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| Amplitude (mVpp) | 170 to 230 | 210.2 (196.0 to 210.2) | ff_hot | schematic, extracted core |
-| HD3 (dBc) | -40 | -56.3 | ss_cold | schematic, extracted core |
-| HD2, worst of 20 mismatch samples (dBc) | -45 | -64.4 | tt | schematic, extracted core |
+| Amplitude (mVpp) | 170 to 230 | 210.5 (196.2 to 210.5) | ff_hot | schematic, extracted core |
+| HD3 (dBc) | -40 | -55.2 | ss_cold | schematic, extracted core |
+| HD2, worst of 20 mismatch samples (dBc) | -45 | -60.9 | tt | schematic, extracted core |
 | Enable to tone_valid (us) | 5 | 4.40 | ss_cold | schematic, extracted core |
-| Amplitude error at tone_valid (%) | 5 | 0.85 | ff_hot | schematic, extracted core |
-| Enable to 5 % of final, stretch (us) | 2 | 3.30, missed | ff_hot | schematic, extracted core |
-| Supply power (mW) | 1.2 | 1.192 | tt | schematic, extracted core |
+| Amplitude error at tone_valid (%) | 5 | 1.18 (0.99 over 20 samples at tt) | ss_cold | schematic, extracted core |
+| Enable to 5 % of final, stretch (us) | 2 | 3.30, missed | ss_cold | schematic, extracted core |
+| Supply power with the sequencer (mW) | 1.2 | 1.111 | tt | schematic, extracted core |
 | Power-down current (uA) | 1 | 0.517 | ff_hot | schematic, extracted core |
-| Model HD3 against transistors (dB) | 3 | 1.70 (0.62 at tt, 0.34 at ss_cold) | ff_hot | model, schematic, extracted core |
+| Model HD3 against transistors (dB) | 3 | 1.96 | ff_hot | model, schematic, extracted core |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | tt | model, RTL, kit cells |
 | Routed sequencer violations, setup and hold slack (ns) | 0, 0 min | 0, 77.28, 0.198 | slow, fast | routed kit cells |
-
-The misses and the parts not yet built are listed in signoff/pending.
 
 ### 2.1 Sequencer logic and flow
 
