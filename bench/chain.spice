@@ -9,6 +9,8 @@ liftone chain bench
 * ----------------------------------------------------------------------------
 *  Macro from power-down, enabled at 0.2 us
 * ----------------------------------------------------------------------------
+* The sequencer is in reset from the operating point, and no switch gets an
+* edge before enable, so the run starts as after a long power-down.
 .include bench/harness.spice
 ven    en     0 pwl(0 0 0.2u 0 0.21u {vdd})
 

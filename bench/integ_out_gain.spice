@@ -35,7 +35,7 @@ cloadn   outn    0 1p
 
 iibdet   vdd     ibdet 2u
 xladder  vdd 0 en refp refn refcm vsc                                        ref_ladder
-xdet     vdd 0 outp outn refp refn refcm ibdet vsig vref preoff prebon preoff prebon rms_det
+xdet     vdd 0 outp outn refp refn refcm ibdet vsig vref preoff prebon prebon preoff rms_det
 
 * ----------------------------------------------------------------------------
 *  Gain at 10 MHz

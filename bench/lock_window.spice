@@ -12,15 +12,17 @@ liftone lock_window bench
 *  Supplies, enable and sequencer timing
 * ----------------------------------------------------------------------------
 * pre and hold follow the sequencer's count from the first clock edge after
-* enable: pre for 8 periods, hold for 16.
+* enable: pre for 8 periods, hold for 16. hold is high from the operating
+* point, as in reset after any power-down.
 vdd    vdd     0 {vdd}
 vwin   vddw    0 {vdd}
 vnob   vddn    0 {vdd}
 ven    en      0 pwl(0 0 0.2u 0 0.21u {vdd})
+venb   enb     0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0)
 vpre   pre     0 pwl(0 0 0.4u 0 0.41u {vdd} 1.2u {vdd} 1.21u 0)
 vpreb  preb    0 pwl(0 {vdd} 0.4u {vdd} 0.41u 0 1.2u 0 1.21u {vdd})
-vhold  hold    0 pwl(0 0 0.4u 0 0.41u {vdd} 2.0u {vdd} 2.01u 0)
-vholdb holdb   0 pwl(0 {vdd} 0.4u {vdd} 0.41u 0 2.0u 0 2.01u {vdd})
+vhold  hold    0 pwl(0 {vdd} 2.0u {vdd} 2.01u 0)
+vholdb holdb   0 pwl(0 0 2.0u 0 2.01u {vdd})
 
 * ----------------------------------------------------------------------------
 *  Detector and ladder as in the macro
@@ -29,7 +31,7 @@ vholdb holdb   0 pwl(0 {vdd} 0.4u {vdd} 0.41u 0 2.0u 0 2.01u {vdd})
 * 1200 um2 input gate on vref is a capacitor here.
 ibdet  vdd     ibdet pwl(0 0 0.2u 0 0.3u 2u)
 xladder vdd 0 en refp refn refcm vsc                                     ref_ladder
-xdet    vdd 0 outp outn refp refn refcm ibdet vsig vref pre preb hold holdb rms_det
+xdet    vdd 0 outp outn refp refn refcm ibdet vsig vref pre preb holdb enb rms_det
 cloop  vref    0 5p
 
 * ----------------------------------------------------------------------------

@@ -43,7 +43,7 @@ brefn    refn    0      v = v(refcm) - 0.0164*{vdd}*v(stepped)
 * ----------------------------------------------------------------------------
 *  Loop under test
 * ----------------------------------------------------------------------------
-xdet     vdd 0 sigp sign refp refn refcm ibdet vsig vref pre preb hold holdb rms_det
+xdet     vdd 0 sigp sign refp refn refcm ibdet vsig vref pre preb holdb enb rms_det
 xloop    vdd 0 vsig vref itrim isum ibloop pre preb hold holdb enb      loop_amp
 
 * ----------------------------------------------------------------------------

@@ -29,7 +29,7 @@ venb     enb     0 0
 * between vsig and the op-amp input that holds the output on the replica
 * gate (x = 0.5). The net offset is then vsig - vref less the op-amp's own
 * input difference.
-xdet     vdd 0 refcm refcm refcm refcm refcm ibdet vsig vref pre preb hold holdb rms_det
+xdet     vdd 0 refcm refcm refcm refcm refcm ibdet vsig vref pre preb holdb enb rms_det
 eclose   inp     vsig   xloop.out xloop.replica 1
 xloop    vdd 0 inp vref itrim isum ibloop pre preb hold holdb enb     loop_amp
 
@@ -42,7 +42,7 @@ vtonen   tonen   refcm  dc 0 sin(0 -0.05 10meg)
 vstep    toneon  0      pwl(0 0 1u 0 1.001u 1)
 btonep   sigp    refcm  v = v(toneon)*v(tonep, refcm)
 btonen   sign    refcm  v = v(toneon)*v(tonen, refcm)
-xscale   vdd 0 sigp sign refcm refcm refcm ibscale scalesig scaleref pre preb hold holdb rms_det
+xscale   vdd 0 sigp sign refcm refcm refcm ibscale scalesig scaleref pre preb holdb enb rms_det
 
 .save v(xscale.gatep) v(sigp) v(vsig) v(vref) v(inp) v(xloop.out) v(xloop.replica) v(scalesig) v(scaleref)
 

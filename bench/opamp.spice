@@ -27,7 +27,7 @@ venb     enb     0 0
 * ----------------------------------------------------------------------------
 * The ideal source between vsig and the op-amp input holds the output at
 * target through a pole near 1e-9 Hz, so the AC runs see the open loop.
-xdet     vdd 0 refcm refcm refcm refcm refcm ibdet vsig vref pre preb hold holdb rms_det
+xdet     vdd 0 refcm refcm refcm refcm refcm ibdet vsig vref pre preb holdb enb rms_det
 vtarget  target  0      dc 0.9
 eerror   error   0      xloop.out target 1
 rslow    error   slow   1g

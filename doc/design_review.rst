@@ -102,10 +102,12 @@ the run or test that covers it. Runs are schematic unless named otherwise.
      - Bootstrapped switches have no stored charge when enable rises after a
        long power-down.
      - serious
-     - pre is low in reset, so every bootsw is off and charging, and rises
-       at the first clock edge after the synchronised release.
+     - Every bootsw is off and charging while en is low. pre is low in
+       reset, and the detector's switches, which stay closed until hold
+       falls, are gated by en (doc/failures.rst entry 68).
      - tests/seq (reset state), bench/stage.spice (pre low from power-up,
-       then the on-resistance), the chain bench from power-down.
+       then the on-resistance), the chain bench with the sequencer in reset
+       from the operating point.
    * - R2
      - The startup bench can release the control node while the preset is
        still on.

@@ -974,3 +974,31 @@ with the loads, so the pairs see no voltage in power-down. The powerdown
 bench at ff_hot then reads 0.517 uA, and the window's bench keeps its
 thresholds to 0.01 mV at the three corners.
 
+
+68. Detector switches without boost after a long power-down
+===========================================================
+
+The two bootsw switches that hold rms_det's coupling nodes on refcm took
+hold as their control. hold is high in reset, so after a long power-down
+these switches had been on for the whole of it with no rising control,
+their boost had leaked away, and at enable they left the coupling nodes on
+their 50 kOhm resistors. vsig then stood well above vref when hold fell,
+the loop first drove the tone down, and tone_valid rose while the tone was
+still climbing. The chain bench hid it. d_cosim holds its outputs low at
+the operating point, so the Icarus sequencer raised hold a few ns into
+every run and renewed the boost just before enable, which the kit-cell
+sequencer and the chip never do.
+
+The Icarus image now gives hold inverted, turned back by an XSPICE
+inverter in the wrapper, so the chain starts with pre, hold and valid as in
+reset from the operating point. On commit 65a3881 with that start the chain
+raised tone_valid at 4.90, 5.60 and 4.70 us with the amplitude 14.1, 58.3
+and 4.7 % from final at tt, ss_cold and ff_hot (chain bench, schematic with
+integ and integ_out extracted), missing wake_amplitude at tt and ss_cold
+and wake_time at ss_cold. rms_det now gates its switches with en through a
+NOR of holdb and enb, so they are off and charging while en is low and
+close from a charged boost at each enable. The same runs then give 4.40 us
+at every corner with errors of 0.59, 1.35 and 0.07 %, and the powerdown
+bench keeps 0.517 uA at ff_hot once the NOR's gates are 0.5 um long (0.561
+uA at 0.15 um). The lock_window bench now also holds hold high from the
+operating point, as the chain does, and keeps its thresholds.

@@ -48,7 +48,7 @@ x7      vdd vss o6p o6n cm6     outp outn   it7 vcm pre preb             integ_o
 *  Amplitude loop
 * ----------------------------------------------------------------------------
 xladder vdd vss en refp refn refcm vsc                                   ref_ladder
-xdet    vdd vss outp outn refp refn refcm ibdet vsig vref pre preb hold holdb rms_det
+xdet    vdd vss outp outn refp refn refcm ibdet vsig vref pre preb holdb enb rms_det
 xloop   vdd vss vsig vref itrim isum ibloop pre preb hold holdb enb      loop_amp
 xwindow vdd vss vsig vref ibdet en pre hold holdb lock_ok                lock_window
 

@@ -2,7 +2,7 @@
 *  rms_det.spice      source-coupled RMS detector and reference pair
 * ============================================================================
 
-.subckt rms_det vdd vss sigp sign refp refn refcm ibn vsig vref pre preb hold holdb
+.subckt rms_det vdd vss sigp sign refp refn refcm ibn vsig vref pre preb holdb enb
 
 * ----------------------------------------------------------------------------
 *  Input coupling
@@ -16,8 +16,23 @@ XRbn    gaten   refcm   vss sky130_fd_pr__res_high_po w=0.35 l=49.28
 * The coupling nodes stay on refcm until hold falls, not only until pre
 * falls. Left on the 50 kOhm resistors they settle with about 0.7 us, and a
 * few mV of common mode then reads as a fifth of the amplitude.
-Xprep   gatep   refcm   hold holdb vdd vss bootsw
-Xpren   gaten   refcm   hold holdb vdd vss bootsw
+Xprep   gatep   refcm   couple  coupleb vdd vss bootsw
+Xpren   gaten   refcm   couple  coupleb vdd vss bootsw
+
+* ----------------------------------------------------------------------------
+*  Coupling switch control, hold and en
+* ----------------------------------------------------------------------------
+* hold is high all through power-down, and a switch left on that long loses
+* its boost to leakage within milliseconds. en opens the switches while the
+* macro is off, so every enable closes them from a freshly charged boost.
+* The gates are 0.5 um long, because the off pfet of the NOR stands with
+* the whole supply across it in power-down.
+XMcnp1  cn1     holdb   vdd     vdd sky130_fd_pr__pfet_01v8 w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcnp2  couple  enb     cn1     vdd sky130_fd_pr__pfet_01v8 w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcnn1  couple  holdb   vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMcnn2  couple  enb     vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMcip   coupleb couple  vdd     vdd sky130_fd_pr__pfet_01v8 w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcin   coupleb couple  vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ----------------------------------------------------------------------------
 *  Signal and reference pairs
@@ -75,5 +90,8 @@ Cw_dly   dly    vss 1f
 Cw_dlyb  dlyb   vss 1f
 Cw_pullr pullr  vss 1f
 Cw_pulls pulls  vss 1f
+Cw_couple  couple  vss 2f
+Cw_coupleb coupleb vss 2f
+Cw_cn1     cn1     vss 1f
 
 .ends rms_det

@@ -15,9 +15,9 @@ rtl: build/liftone_seq.vvp build/liftone_seq.v build/liftone_seq.spice
 # ----------------------------------------------------------------------------
 # LIFTONE_COSIM gives en a falling edge at 1 ps, so the flip-flops clear at
 # power-on as the cells' level-sensitive reset does.
-build/liftone_seq.vvp: $(SEQ_SOURCE)
+build/liftone_seq.vvp: $(SEQ_SOURCE) rtl/liftone_seq_cosim.sv
 	@mkdir -p build
-	iverilog -g2012 -DLIFTONE_COSIM -o $@ $<
+	iverilog -g2012 -DLIFTONE_COSIM -s liftone_seq_cosim -o $@ $^
 
 # ----------------------------------------------------------------------------
 #  Kit cells, Verilog and SPICE

@@ -15,8 +15,14 @@ Ain      [clk en clk_ok lock_ok]  [clk_d en_d clk_ok_d lock_ok_d]  seq_in
 * ----------------------------------------------------------------------------
 *  Sequencer
 * ----------------------------------------------------------------------------
-Aseq     [clk_d en_d clk_ok_d lock_ok_d]  [pre_d hold_d valid_d]  seq_logic
+Aseq     [clk_d en_d clk_ok_d lock_ok_d]  [pre_d hold_n_d valid_d]  seq_logic
 .model seq_logic d_cosim (simulation="ivlng" sim_args=["liftone_seq.vvp"])
+
+* The image gives hold inverted, so that hold is high from the operating
+* point as after any power-down, and the switches on hold see no rising edge
+* that the chip would not give them.
+Ahold    hold_n_d  hold_d  seq_hold
+.model seq_hold d_inverter (rise_delay=1e-12 fall_delay=1e-12)
 
 * ----------------------------------------------------------------------------
 *  Output bridges

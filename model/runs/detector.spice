@@ -34,7 +34,7 @@ cloadp   outp    0 1p
 cloadn   outn    0 1p
 vpreoff  preoff  0 0
 vprebon  prebon  0 {vdd}
-xdet     vdd 0 outp outn refp refn refcm ibdet vsig vref preoff prebon preoff prebon rms_det
+xdet     vdd 0 outp outn refp refn refcm ibdet vsig vref preoff prebon prebon preoff rms_det
 
 .control
 set num_threads=1

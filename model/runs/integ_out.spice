@@ -44,7 +44,7 @@ rload    outp    outn 10k
 cloadp   outp    0 1p
 cloadn   outn    0 1p
 xladder  vdd 0 en refp refn refcm vsc ref_ladder
-xdet     vdd 0 outp outn refp refn refcm ibdet vsig vref preoff prebon preoff prebon rms_det
+xdet     vdd 0 outp outn refp refn refcm ibdet vsig vref preoff prebon prebon preoff rms_det
 
 * ----------------------------------------------------------------------------
 *  Stage with its outputs shorted for ac

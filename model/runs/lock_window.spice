@@ -28,7 +28,7 @@ ribloop  ibloop  0 100k
 xladder  vdd 0 en refp refn refcm vsc ref_ladder
 vpreoff  preoff  0 0
 vprebon  prebon  0 {vdd}
-xdet     vdd 0 vcm vcm refp refn refcm ibdet detsig detref preoff prebon preoff prebon rms_det
+xdet     vdd 0 vcm vcm refp refn refcm ibdet detsig detref preoff prebon prebon preoff rms_det
 
 * ----------------------------------------------------------------------------
 *  vsig swept against vref, both at the detector's level

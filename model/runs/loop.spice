@@ -29,7 +29,7 @@ xbuf     vdd 0 sq_in en sqp sqn clk phi1 phi2 sq_buf
 xbias    vdd 0 ibias en enb phi1 phi2 vsc it1 it2s it3 it4 it5 it6 it7
 +        itrim isum vcm ibdet ibloop bias_gen
 xladder  vdd 0 en refp refn refcm vsc ref_ladder
-xdet     vdd 0 outp outn refp refn refcm ibdet vsigdet vref pre preb hold holdb rms_det
+xdet     vdd 0 outp outn refp refn refcm ibdet vsigdet vref pre preb holdb enb rms_det
 evsig    vsigsrc 0 vref 0 1
 vstep    vsigsrc vsigoff -2m
 rvsig    vsigoff vsig 20k
