@@ -83,7 +83,7 @@ crossings: all
 build/crossings/%.log:
 	@mkdir -p build/crossings
 	signoff sim $(CROSSINGS_CONFIG) $(if $(filter grid_%,$*),chain,$(CROSSINGS_BENCHES)) \
-	    --corner $* --samples 0 --out build/crossings/$* > $@.part 2>&1 || true
+	    --corner $* --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1 || true
 	mv $@.part $@
 
 # Output noise of stages 2 to 7, a .noise estimate at the operating point
