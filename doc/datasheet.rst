@@ -123,10 +123,10 @@ The macro's pins are listed below.
      - high enables, asynchronous
    * - outp, outn
      - output
-     - differential tone into 10 kOhm differential with 1 pF on each side,
-       common mode at vcm (about 1 V). High impedance while en is low, so a
-       receiver terminated to its own common mode keeps its level
-       (section 6)
+     - differential tone into 10 kOhm differential with 1 pF on each side.
+       The common mode is set by the output stage and is not specified.
+       High impedance while en is low, so a receiver terminated to its own
+       common mode keeps its level (section 6)
    * - tone_valid
      - output
      - high once the tone is within 5 % of its final amplitude

@@ -5,7 +5,8 @@ liftone is a 10 MHz sine-tone macro for SKY130 (sky130A, 1.8 V). It makes a
 and its monitor ADC. A rail-to-rail 10 MHz square wave is integrated seven
 times by Gm-C stages, an amplitude loop holds the tone at its reference, and
 a sequencer clocked by the input raises tone_valid once the tone is within
-specification. The macro draws nothing from its supply while en is low.
+specification. While en is low the macro draws at most 1 uA from its
+supply, 0.517 uA at ff_hot in the sign-off run of section 2.
 
 The technique is successive integration of a square wave, as published in
 "Sinusoidal Signal Generation through Successive Integration" (Section III
