@@ -169,9 +169,12 @@ and -40 C with typical passives, ff at 1.71 V and 85 C, ff at 1.89 V and
 4. Results
 ==========
 
-The figures below come from the sign-off run of commit 141808e on a clean
-clone (`.ci/run`, which runs `signoff run signoff/liftone.toml`, 35
-minutes on 8 cores, verdict SIGNOFF OPEN with every row met except lock_window's response row, which is in signoff/pending). Every block is a schematic with junction
+The figures below come from the sign-off run of commit 7676a86 on a clean
+clone (`.ci/run`, which runs `signoff run signoff/liftone.toml`, 68
+minutes on 8 cores, verdict SIGNOFF OPEN with every row met except
+lock_window's response row, which is in signoff/pending). Every chain run
+starts with the sequencer in reset from the operating point, as after a
+long power-down. Every block is a schematic with junction
 areas and estimated wire loads, except integ, integ_out and the bootsw
 inside them, which are extracted from their layout with capacitance only;
 signoff's verdict lines call these runs "schematic". A row is judged at tt,
@@ -209,15 +212,15 @@ script. The results are listed in the table.
      - chain
    * - HD2, worst of 20 mismatch samples (dBc)
      - -45
-     - -60.9
+     - -61.0
      - tt
-     - -82.8 to -60.9
+     - -82.8 to -61.0
      - chain
    * - Amplitude of 20 mismatch samples (mVpp)
      - 178.9 to 219
-     - 210.4
+     - 208.6
      - tt
-     - 193.0 to 210.4
+     - 195.3 to 208.6
      - chain
    * - Enable to tone_valid (us)
      - 5
@@ -227,25 +230,25 @@ script. The results are listed in the table.
      - chain
    * - Amplitude error at tone_valid (%)
      - 5
-     - 1.18
+     - 1.35
      - ss_cold
-     - 0.15 to 1.18
+     - 0.07 to 1.35
      - chain
    * - Error at tone_valid, 20 mismatch samples (%)
      - 5
-     - 0.99
+     - 1.28
      - tt
-     - 0.06 to 0.99
+     - 0.27 to 1.28
      - chain
    * - Amplitude when hold falls against final (%)
      - -10 to 10
-     - 6.3
-     - tt
-     - -6.0 to 6.3
+     - -6.4
+     - ss_cold
+     - -6.4 to 5.8
      - chain
    * - Drift at the end of the record (% a period)
      - 0.02
-     - 0.0008
+     - 0.0011
      - ss_cold
      - 
      - chain
@@ -257,9 +260,9 @@ script. The results are listed in the table.
      - chain
    * - Enable to 5 % of final, stretch (us)
      - 2
-     - 3.29, missed
+     - 3.40, missed
      - ss_cold
-     - 2.00 to 3.29
+     - 2.00 to 3.40
      - chain
    * - Supply power with the sequencer (mW)
      - 1.2
@@ -281,9 +284,9 @@ script. The results are listed in the table.
      - powerdown
    * - Model HD3 against transistors (dB)
      - 3
-     - 1.96
+     - 1.97
      - ff_hot
-     - 0.14 to 1.96
+     - 0.10 to 1.97
      - model bench, model against schematic and extracted core, section 7
    * - Tail Vds at ss_cold (V)
      - 0.2 min
@@ -299,15 +302,15 @@ script. The results are listed in the table.
      - cmfb
    * - Loop overshoot after a reference step (%)
      - 10
-     - 0.08
+     - 0.10
      - ss_cold
-     - 0.02 to 0.08
+     - 0.02 to 0.10
      - loop
    * - Loop from either rail to 5 % of final (us)
      - 5
-     - 3.09
-     - tt
-     - 1.49 to 3.09
+     - 3.89
+     - ff_hot
+     - 2.79 to 3.89
      - startup
    * - Linear stage, 2 MHz over 10 MHz gain
      - 1.3
@@ -347,7 +350,7 @@ script. The results are listed in the table.
      - opamp
    * - Loop net offset, sigma of 20 samples (mV)
      - 0.6
-     - 0.289
+     - 0.255
      - tt
      - 
      - offset
@@ -365,7 +368,7 @@ script. The results are listed in the table.
      - lock_window
    * - lock_window thresholds, worst of 20 mismatch samples (mV)
      - -1.2 max, 1.2 min
-     - -1.95, 1.35
+     - -1.85, 2.65
      - tt
      - 
      - lock_window
@@ -393,19 +396,19 @@ doc/mismatch.rst, schematic and extracted core, ahead of the master filter
 and start-up changes) gives 192.4 to 213.2 mVpp with a sigma of 2.35 % and
 HD2 at worst -61.2 dBc, with no sample outside its limits. It has not been
 rerun on the present netlists. The amplitude over the corners and the 20
-mismatch samples of the sign-off run of commit a0bca9f is plotted below
-(doc/amplitude.png, made by `make plots` from that run, ahead of the
-changes to the master, stage 1, the drawn core and the window).
+mismatch samples of the sign-off run of commit 7676a86 is plotted below
+(doc/amplitude.png, drawn by bench/plots.tcl from that run as `make plots`
+does).
 
 .. image:: amplitude.png
 
 The chain bench was run at 37 crossings of process, supply, temperature
-and passives (`make crossings` on commit cef69fc, doc/crossings.rst,
+and passives (`make crossings` on commit ec3cb49, doc/crossings.rst,
 schematic and extracted core), whose netlists are those of the sign-off
 run. The trim locks between 0.30 and 0.87 of its range at every crossing,
-the amplitude stays within 181.8 to 225.9 mVpp, HD3 within -49.4 dBc and
+the amplitude stays within 181.7 to 225.9 mVpp, HD3 within -49.4 dBc and
 tone_valid rises 4.40 us after enable everywhere. Five hot crossings raise
-tone_valid 6.6 to 18.0 % from final, against the 5 % of the wake rows, and
+tone_valid 7.0 to 20.2 % from final, against the 5 % of the wake rows, and
 every crossing with res_high_po low loses tail headroom (0.119 V at worst)
 and power (2.0 mW at worst, 1.36 mW at tt with resistors low and
 capacitors high). These misses stand in signoff/pending.
@@ -432,28 +435,30 @@ table, as the sequencer's testbench checks it.
      - 44
 
 The envelope of the tone from enable at the three sign-off corners is
-plotted below, one point for each input cycle (doc/wakeup.png, made by
-`make plots` from the chain runs of the sign-off run of commit a0bca9f,
-schematic and extracted core). The step near 1.4 us is the release of the
-coupling nodes, which the loop does not see because hold is still high.
+plotted below, one point for each input cycle (doc/wakeup.png, drawn by
+bench/plots.tcl from the chain runs of the sign-off run of commit 7676a86,
+schematic and extracted core). Each run starts as after a long power-down,
+with the sequencer in reset from the operating point. The step near 1.4 us
+is the release of the coupling nodes, which the loop does not see because
+hold is still high.
 
 .. image:: wakeup.png
 
 A stopped input clock clears the sequencer. In the chain with the clock
 stopped for 3 us after tone_valid (`make dr8` at tt, doc/dr8.rst,
-schematic and extracted core, commit fbfe04f), tone_valid falls 0.26 us
+schematic and extracted core, commit ec3cb49), tone_valid falls 0.26 us
 after the last edge, stays low while the clock is stopped, and rises again
-4.41 us after the clock returns, with the amplitude 0.13 % from final. With
+4.41 us after the clock returns, with the amplitude 0.96 % from final. With
 ibias open lock_window reads "not settled" and tone_valid stays at 5 nV.
 
 lock_window compares vsig with vref through two lvt pfet pairs whose width
 ratios (1.094 and 1.071) set the thresholds at n VT ln of the ratio, so
 they follow the detector over process and temperature. Its loads are tied
 together and its tails are started from vdd while pre is high, and the ties
-are released when hold falls. In the chain with the window in (commit
-fbfe04f, schematic and extracted core) tone_valid rises at 4.40 us at tt,
-ss_cold and ff_hot, on the sequencer's count, with the amplitude 0.13 %,
-0.09 % and 0.72 % from final.
+are released when hold falls. In the chain of the sign-off run of commit
+7676a86 (schematic and extracted core) tone_valid rises at 4.40 us at tt,
+ss_cold and ff_hot, on the sequencer's count, with the amplitude 0.59 %,
+1.35 % and 0.07 % from final.
 
 6. Power and power-down
 =======================
@@ -540,7 +545,7 @@ over their last ten periods, and the bench fails on a record whose
 amplitude moves 0.2 % a period or more there. The block runs run in
 parallel with the chain, so one corner takes about 4 minutes of wall time,
 one chain run. The agreement at each corner is listed below (sign-off run
-of commit 141808e, section 4, model against schematic and extracted core).
+of commit 7676a86, section 4, model against schematic and extracted core).
 ff_low_hot is the crossing at ff, 1.71 V, 85 C with passives low, run on
 the earlier commit dd9e8fe (`signoff sim bench/crossings.toml model
 --corner ff_low_hot --samples 0`).
@@ -556,22 +561,22 @@ the earlier commit dd9e8fe (`signoff sim bench/crossings.toml model
      - HD3 difference (dB)
      - Limit (dB)
    * - tt
-     - -56.84
+     - -56.88
      - -56.98
-     - -0.0015
-     - 0.140
+     - -0.0010
+     - 0.099
      - 3
    * - ss_cold
-     - -55.86
+     - -56.00
      - -55.23
-     - 0.0045
-     - 0.627
+     - 0.0057
+     - 0.769
      - 3
    * - ff_hot
-     - -70.57
-     - -68.60
-     - -0.0023
-     - 1.964
+     - -70.56
+     - -68.59
+     - -0.0020
+     - 1.966
      - 3
    * - ff_low_hot, commit dd9e8fe
      - -64.38
@@ -583,7 +588,7 @@ the earlier commit dd9e8fe (`signoff sim bench/crossings.toml model
 The model bench's reference agrees with the chain bench, which reads its
 own 9 us record with ngspice's fourier. In the same sign-off run the chain
 bench gave -56.99, -55.24 and -68.56 dBc at tt, ss_cold and
-ff_hot, against the reference's -56.98, -55.23 and -68.60 dBc.
+ff_hot, against the reference's -56.98, -55.23 and -68.59 dBc.
 
 The spectrum of the model at tt over 1,000 tone periods (`make spectrum`,
 doc/spectrum.rst, model) is listed below and plotted in doc/spectrum.png.
@@ -763,9 +768,13 @@ At enable the coupling nodes start from the power-down state and would
 charge through their 42 to 50 kOhm bias resistors while each stage's common
 mode moves too, which sends a step down the chain that the stages amplify
 below the tone. Transistor switches short each bias resistor while pre is
-high, so every node sits at its bias when pre falls. Between about 0.87 and 1.25 V neither an nfet_01v8 nor a pfet_01v8 switch
-conducts at ss, 1.71 V and -40 C, so every switch on those nodes is an nfet
-whose gate is bootstrapped by a MIM charged to vdd while it is off.
+high, so every node sits at its bias when pre falls. Between about 0.87
+and 1.25 V neither an nfet_01v8 nor a pfet_01v8 switch conducts at ss,
+1.71 V and -40 C, so every switch on those nodes is an nfet whose gate is
+bootstrapped by a MIM charged to vdd while it is off. Every such switch is
+off while en is low, including the detector's, which stay closed until hold
+falls, so each enable closes them from a charged MIM however long the
+power-down was.
 
 10.4 Master bias
 ----------------
@@ -787,7 +796,7 @@ from the ladder, so the triangle rests on a capacitor ratio and the supply.
 
 Four deliberate test bugs are applied to copies of the project by the
 sign-off run, and each is caught by a row that passes without it (sign-off
-run of commit 141808e, all four caught). They are listed below.
+run of commit 7676a86, all four caught). They are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -825,4 +834,4 @@ crossings with res_high_po low lose tail headroom and power (section 4,
 doc/failures.rst entry 66), so the master's spread over the sheet
 resistance and the loop's last approach at 85 C remain to be worked in
 (DR16). The stretch row for the amplitude within 5 % of final by 2 us is
-missed at every corner.
+missed at tt and ss_cold.

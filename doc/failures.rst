@@ -1001,4 +1001,24 @@ close from a charged boost at each enable. The same runs then give 4.40 us
 at every corner with errors of 0.59, 1.35 and 0.07 %, and the powerdown
 bench keeps 0.517 uA at ff_hot once the NOR's gates are 0.5 um long (0.561
 uA at 0.15 um). The lock_window bench now also holds hold high from the
-operating point, as the chain does, and keeps its thresholds.
+operating point, as the chain does, and keeps its thresholds. A copy of
+the chain bench with en low for 100 ns at 4.9 us (tt, not committed) raised
+tone_valid again 4.31 us after en returned, with the amplitude 1.0 % from
+final, so a short power-down still leaves the switches boosted.
+
+The sign-off run of commit 7676a86 on a clean clone met every wake row at
+the three corners (0.59, 1.35 and 0.07 % at 4.40 us), and the startup
+bench, whose sequencer now also starts in reset, gave 2.79 to 3.89 us from
+either rail against 1.49 to 3.09 us before. Over the 37 crossings (make
+crossings on commit ec3cb49) the five hot crossings that already missed
+wake_amplitude read 7.0 to 20.2 % against 6.6 to 18.0 % on commit cef69fc,
+three crossings that met wake_stretch then miss it at 2.195 to 2.895 us,
+and one crossing misses preset_error at -10.3 %. Those four were run again
+on commit 65a3881 with the sequencer in reset from the operating point
+(copies of the project, not committed): tone_valid rose at 5.10 to 5.90 us
+there, the amplitude reached 5 % of final only 4.6 to 8.5 us after enable,
+and the preset read +108.6 % at the one that misses preset_error. At ss,
+1.71 V, -40 C with resistors high and capacitors low, commit 65a3881 with
+its own start settled in 1.995 us, and the present netlist settles in
+2.895 us with either start, so the change comes from the switches closing
+at enable instead of a few ns after power-on.

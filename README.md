@@ -55,7 +55,7 @@ ip/, and the sequencer is SystemVerilog in rtl/.
 
 doc/datasheet.rst gives every figure with its limit, corner, run and
 netlist. The main figures below come from the sign-off run of commit
-141808e on a clean clone (`.ci/run`, 35 minutes on 8 cores), with every
+7676a86 on a clean clone (`.ci/run`, 68 minutes on 8 cores), with every
 block a schematic except integ and integ_out, which are extracted from
 their layout. Its verdict is SIGNOFF OPEN. Every row of liftone is met
 except lock_window's response row, which is not measured, and integ_out's
@@ -66,13 +66,13 @@ signoff/pending with the other misses and the parts not yet built.
 |---|---|---|---|---|
 | Amplitude (mVpp) | 170 to 230 | 210.5 (196.2 to 210.5) | ff_hot | schematic, extracted core |
 | HD3 (dBc) | -40 | -55.2 | ss_cold | schematic, extracted core |
-| HD2, worst of 20 mismatch samples (dBc) | -45 | -60.9 | tt | schematic, extracted core |
+| HD2, worst of 20 mismatch samples (dBc) | -45 | -61.0 | tt | schematic, extracted core |
 | Enable to tone_valid (us) | 5 | 4.40 | ss_cold | schematic, extracted core |
-| Amplitude error at tone_valid (%) | 5 | 1.18 (0.99 over 20 samples at tt) | ss_cold | schematic, extracted core |
-| Enable to 5 % of final, stretch (us) | 2 | 3.30, missed | ss_cold | schematic, extracted core |
+| Amplitude error at tone_valid (%) | 5 | 1.35 (1.28 over 20 samples at tt) | ss_cold | schematic, extracted core |
+| Enable to 5 % of final, stretch (us) | 2 | 3.40, missed | ss_cold | schematic, extracted core |
 | Supply power with the sequencer (mW) | 1.2 | 1.111 | tt | schematic, extracted core |
 | Power-down current (uA) | 1 | 0.517 | ff_hot | schematic, extracted core |
-| Model HD3 against transistors (dB) | 3 | 1.96 | ff_hot | model, schematic, extracted core |
+| Model HD3 against transistors (dB) | 3 | 1.97 | ff_hot | model, schematic, extracted core |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | tt | model, RTL, kit cells |
 | Routed sequencer violations, setup and hold slack (ns) | 0, 0 min | 0, 77.28, 0.198 | slow, fast | routed kit cells |
 
