@@ -21,6 +21,9 @@ vpreb    preb    0 pwl(0 0 0.8u 0 0.81u {vdd})
 vhold    hold    0 pwl(0 {vdd} 1.6u {vdd} 1.61u 0)
 vholdb   holdb   0 pwl(0 0 1.6u 0 1.61u {vdd})
 venb     enb     0 0
+* The detector's switches close at enable from a charged boost, as in the
+* macro, so its own enable rises just after the operating point.
+vdetenb  detenb  0 pwl(0 {vdd} 10n {vdd} 11n 0)
 
 * ----------------------------------------------------------------------------
 *  Ideal chain and master
@@ -43,7 +46,7 @@ brefn    refn    0      v = v(refcm) - 0.0164*{vdd}*v(stepped)
 * ----------------------------------------------------------------------------
 *  Loop under test
 * ----------------------------------------------------------------------------
-xdet     vdd 0 sigp sign refp refn refcm ibdet vsig vref pre preb holdb enb rms_det
+xdet     vdd 0 sigp sign refp refn refcm ibdet vsig vref pre preb holdb detenb rms_det
 xloop    vdd 0 vsig vref itrim isum ibloop pre preb hold holdb enb      loop_amp
 
 * ----------------------------------------------------------------------------
